@@ -1,0 +1,38 @@
+Integrator 1 settling of a 0.5 V differential step, full-scale input against the opposite reference
+.include supplies.spice
+
+* INPUT
+* Full scale (+1 V) against D held low (-1 V reference) gives X1 a step of 0.25 * 2 = 0.5 V
+* in the first phase 2 after reset.
+VINP inp_source 0 PWL(0 0 {ramp} 2.0)
+RINP inp_source inp 100
+VINN inn_source 0 PWL(0 0 {ramp} 1.0)
+RINN inn_source inn 100
+VRSTU rst_unit 0 PWL(0 1 {6.75*period} 1 {6.75*period+2n} 0)
+BRST rst_source 0 V=v(rst_unit)*v(avdd)
+RRST rst_source rst 100
+VTEST test_source 0 0
+RTEST test_source test 100
+VD d_source 0 0
+RD d_source d 100
+
+* INTEGRATOR 1 WITH ITS CLOCK, BIAS AND NEXT STAGE
+XB avdd 0 iref vbp vbpc vbnc vbn vcmi bias
+XCK avdd 0 clk rst test p1 p1b p1e p1eb p2 p2b p2e p2eb p1i p1ib p1t p1tb rsti rstib rstl clock_generator
+XDAC avdd 0 p2 d p2d p2db p2nd p2ndb dac_driver
+XI1 avdd 0 inp inn vcm vrefp vrefn vcmi vbp vbpc vbnc vbn
++ p1 p1b p1e p1eb p1i p1ib p1t p1tb p2 p2b p2e p2eb p2d p2db p2nd p2ndb rsti rstib x1p x1n integrator1
+* Integrator 2 is held in reset, so it loads X1 exactly as in conversion.
+XI2 avdd 0 x1p x1n vcm vrefp vrefn vcmi vbp vbpc vbnc vbn
++ p1 p1b p1e p1eb p2 p2b p2e p2eb p2d p2db p2nd p2ndb avdd 0 x2p x2n integrator2
+
+.options method=gear reltol=1e-4
+.tran 0.1n {8.4*period} 0 0.5n uic
+
+.control
+save v(clk) v(rst) v(x1p) v(x1n) v(p1) v(p1b) v(p1e) v(p1eb) v(p1i) v(p1ib) v(p2) v(p2b) v(p2e) v(p2eb) v(p2nd) v(p2ndb)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata integrator1_settle.txt v(clk) v(rst) v(x1p) v(x1n) v(p1) v(p1b) v(p1e) v(p1eb) v(p1i) v(p1ib) v(p2) v(p2b) v(p2e) v(p2eb) v(p2nd) v(p2ndb)
+.endc

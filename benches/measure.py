@@ -1,0 +1,224 @@
+"""Measurements on ngspice waveform tables, shared by the benches' post scripts."""
+
+import math
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from what the simulation wrote."""
+
+
+# TABLES
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: one array a name, complex where a name repeats."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names, rows = lines[0], lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    table, column = {}, 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name.lower()] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name.lower()] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the table has no column {name}; it has {', '.join(table)}") from None
+
+
+# EDGES AND SAMPLES
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, rising (+1) or falling (-1), interpolated linearly."""
+    above = value > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError(f"a sample at {at.max():.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return np.interp(at, time, value)
+
+
+def average(time, value, start, stop):
+    """Mean of value over [start, stop], by the trapezoidal rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate((sample(time, value, start), value[inside], sample(time, value, stop)))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+# BIT STREAM
+
+def counted_cycles(time, clock, reset, clock_level, cycles):
+    """Start and end of each counted cycle: the integrators leave reset at the first rising clock edge after
+    reset falls, and the first counted decision is made at the rising edge after that."""
+    released = crossings(time, reset, clock_level, -1)
+    if not released.size:
+        raise MeasureError("reset is never released")
+    rises = crossings(time, clock, clock_level, +1)
+    rises = rises[rises > released[0]]
+    if rises.size < cycles + 2:
+        raise MeasureError(f"the run holds {max(rises.size - 2, 0)} counted cycles, not {cycles}")
+    return rises[1:cycles + 1], rises[2:cycles + 2]
+
+
+def bit_count(time, clock, reset, dout, clock_level, dout_high, cycles):
+    """Ones in the counted window, each bit sampled at its cycle's falling clock edge.
+    Returns (ones, window start, window end)."""
+    starts, ends = counted_cycles(time, clock, reset, clock_level, cycles)
+    falls = crossings(time, clock, clock_level, -1)
+    at = []
+    for start, end in zip(starts, ends):
+        inside = falls[(falls > start) & (falls < end)]
+        if not inside.size:
+            raise MeasureError(f"the clock does not fall in the cycle from {start:.4g} s")
+        at.append(inside[0])
+    levels = sample(time, dout, at)
+    if np.any((levels > 0.3 * dout_high) & (levels < 0.7 * dout_high)):
+        bad = at[int(np.argmax((levels > 0.3 * dout_high) & (levels < 0.7 * dout_high)))]
+        raise MeasureError(f"DOUT is between logic levels at {bad:.4g} s")
+    return int(np.sum(levels > 0.5 * dout_high)), float(starts[0]), float(ends[-1])
+
+
+def ideal_count(u, cycles=128, zero_decides=0):
+    """Ones from the loop equations in exact arithmetic, started as the modulator leaves reset: the first
+    cycle integrates with the decision held low, and the next decision is the first one counted.
+    zero_decides is the bit taken where X2 is exactly zero."""
+    u = Fraction(u).limit_denominator(10**6)
+    x1 = x2 = Fraction(0)
+    v = -1
+    x1, x2 = x1 + Fraction(1, 4) * (u - v), x2 + x1 - Fraction(1, 2) * v
+    ones = 0
+    for _ in range(cycles):
+        bit = zero_decides if x2 == 0 else int(x2 > 0)
+        v = 1 if bit else -1
+        ones += bit
+        x1, x2 = x1 + Fraction(1, 4) * (u - v), x2 + x1 - Fraction(1, 2) * v
+    return ones
+
+
+# AMPLIFIER IN THE LOOP
+
+def incremental_gain(output, error):
+    """Smallest ratio of output step to input-error step over consecutive samples, and the input error
+    extrapolated to zero output (a straight-line fit). Both are differential."""
+    output, error = np.asarray(output, dtype=float), np.asarray(error, dtype=float)
+    if output.size < 3 or output.size != error.size:
+        raise MeasureError("the gain needs at least three paired samples")
+    steps, moves = np.diff(output), np.diff(error)
+    if np.any(moves == 0):
+        raise MeasureError("the input error did not move on an output step")
+    ratios = steps / moves
+    if np.any(ratios <= 0):
+        raise MeasureError("the input error moved with the output, not against the loop: the sign is wrong")
+    slope, intercept = np.polyfit(output, error, 1)
+    return float(ratios.min()), float(intercept)
+
+
+def settling(time, value, start, stop, tolerance):
+    """Time from start for value to stay within tolerance (a share of the step) of its value at stop,
+    and the overshoot beyond that final value in percent of the step."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("the settling window holds too few points")
+    t, v = time[inside], value[inside]
+    final, initial = float(sample(time, value, stop)[0]), float(sample(time, value, start)[0])
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the output did not step")
+    outside = np.nonzero(np.abs(v - final) > tolerance * abs(step))[0]
+    if not outside.size:
+        settled = 0.0
+    else:
+        last = outside[-1]
+        if last + 1 >= t.size:
+            raise MeasureError("the output had not settled by the end of the window")
+        band = final + math.copysign(tolerance * abs(step), v[last] - final)
+        settled = float(t[last] + (band - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])) - start
+    beyond = np.max((v - final) * math.copysign(1.0, step))
+    return settled, max(0.0, float(beyond) / abs(step) * 100)
+
+
+# CLOCK PHASES
+
+def smallest_gap(time, leaving, entering, level, period):
+    """Smallest time from the fall of any phase in leaving to the rise of any phase in entering; a negative
+    figure is an overlap. Each rise is paired with the nearest fall of each leaving phase; a leaving phase
+    that is still high at the rise and does not fall within a quarter period counts as that much overlap,
+    and one that stays low (a gated phase that is idle) is passed over."""
+    gaps = []
+    for rising in entering:
+        for rise in crossings(time, rising, level, +1):
+            for falling in leaving:
+                falls = crossings(time, falling, level, -1)
+                near = falls[np.abs(falls - rise) < period / 4]
+                if near.size:
+                    gaps.append(rise - near[np.argmin(np.abs(near - rise))])
+                elif sample(time, falling, rise)[0] > level:
+                    gaps.append(-period / 4)
+    if not gaps:
+        raise MeasureError("the phases never hand over")
+    return float(min(gaps))
+
+
+# LOOP GAIN
+
+def tian_loop_gain(forward_voltage, return_voltage, driver_current, network_current):
+    """Loop gain from a voltage injection (the voltages on the amplifier side and the network side of the
+    break) and a current injection (the currents into the amplifier side and into the network):
+    T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v_amplifier / v_network and Ti = i_amplifier / i_network."""
+    tv = -np.asarray(forward_voltage) / np.asarray(return_voltage)
+    ti = np.asarray(driver_current) / np.asarray(network_current)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency,
+    and the crossing frequency."""
+    magnitude, phase = np.abs(gain), np.unwrap(np.angle(gain))
+    if abs(phase[0]) > math.pi / 4:
+        raise MeasureError(f"the loop gain starts at {math.degrees(phase[0]):.0f} degrees: not negative feedback")
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size:
+        raise MeasureError("the loop gain never falls to one")
+    k = below[0]
+    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = -y0 / (y1 - y0)
+    crossing = math.exp(x0 + share * (x1 - x0))
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + math.degrees(angle), crossing

@@ -1,0 +1,29 @@
+Modulator ones count and power, 0.5 V differential DC in, from reset
+.include ../cells/modulator.spice
+.include supplies.spice
+
+* INPUT AND CONTROLS
+* RST falls inside a phase 2, so the integrators leave reset at the eighth rising edge of CLK.
+VINP inp_source 0 PWL(0 0 {ramp} 1.75)
+RINP inp_source inp 100
+VINN inn_source 0 PWL(0 0 {ramp} 1.25)
+RINN inn_source inn 100
+VRSTU rst_unit 0 PWL(0 1 {6.75*period} 1 {6.75*period+2n} 0)
+BRST rst_source 0 V=v(rst_unit)*v(avdd)
+RRST rst_source rst 100
+VTEST test_source 0 0
+RTEST test_source test 100
+
+XDUT avdd dvdd 0 inp inn vcm vrefp vrefn iref clk rst test dout modulator
+CDOUT dout 0 20f $ counter input
+
+.options method=gear reltol=1e-4
+.tran 1n {137.3*period} 0 5n uic
+
+.control
+save v(clk) v(rst) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata modulator_dc.txt v(clk) v(rst) v(dout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+.endc

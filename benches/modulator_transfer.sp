@@ -1,0 +1,29 @@
+Modulator ones-count error at a DC input and with TEST asserted, from reset
+.include ../cells/modulator.spice
+.include supplies.spice
+.param vin=-0.6 test=0
+
+* INPUT AND CONTROLS
+VINP inp_source 0 PWL(0 0 {ramp} {1.5+vin/2})
+RINP inp_source inp 100
+VINN inn_source 0 PWL(0 0 {ramp} {1.5-vin/2})
+RINN inn_source inn 100
+VRSTU rst_unit 0 PWL(0 1 {6.75*period} 1 {6.75*period+2n} 0)
+BRST rst_source 0 V=v(rst_unit)*v(avdd)
+RRST rst_source rst 100
+VTEST test_source 0 PWL(0 0 {ramp} {test*vdd})
+RTEST test_source test 100
+
+XDUT avdd dvdd 0 inp inn vcm vrefp vrefn iref clk rst test dout modulator
+CDOUT dout 0 20f $ counter input
+
+.options method=gear reltol=1e-4
+.tran 1n {137.3*period} 0 5n uic
+
+.control
+save v(clk) v(rst) v(dout) v(test_source) v(inp_source) v(inn_source) v(dvdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata modulator_transfer.txt v(clk) v(rst) v(dout) v(test_source) v(inp_source) v(inn_source) v(dvdd)
+.endc
