@@ -122,6 +122,10 @@ XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
 + 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop1_side
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop1_fixture
 
+* A 1 TOhm shunt on every node lets the operating point start, where the resistor models of the
+* bias block leave the first matrix singular. It is open against the capacitors above 100 Hz.
+.options rshunt=1e12
+
 .control
 op
 let vcm_in_phase1_v = (v(sump1)+v(sumn1))/2

@@ -67,8 +67,8 @@ LCM hold cmc 1e12
 XB1 avdd 0 iref1 vbp1 vbpc1 vbnc1 vbn1 vcmi1 bias
 IIREF1 avdd iref1 10u
 * HOLDING WITH CI2 INTO THE COMPARATOR AND THE CMFB CAPACITORS
-* The comparator is held in its reset state in both networks, because an operating point cannot
-* resolve its latch.
+* The comparator is held in its precharge state with RSTL high in both networks, because an
+* operating point cannot resolve its latches.
 XA1 avdd 0 sumn1 sump1 ap1 an1 cmc1 vbp1 vbpc1 vbnc1 ota2
 VDP1 xp1 ap1 0
 VIP1 yp1 xp1 0 AC 1
@@ -82,7 +82,7 @@ XP1 np1 sump1 vcmi1 vcm vrefp vrefn vcm vbn1 cmc1 nn1 avdd
 + avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop2_side
 XN1 nn1 sumn1 vcmi1 vcm vrefn vrefp vcm vbn1 cmc1 np1 avdd
 + avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop2_side
-XQ1 avdd 0 np1 nn1 0 0 d1 db1 comparator
+XQ1 avdd 0 np1 nn1 0 avdd d1 db1 comparator
 XF1 np1 nn1 sump1 sumn1 cmc1 vcm vcmi1 vbn1 loop2_fixture
 
 * PHASE 2
@@ -102,8 +102,12 @@ XP2 np2 sump2 vcmi2 vcm vrefp vrefn vcm vbn2 cmc2 nn2 avdd
 + 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 loop2_side
 XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
 + 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 loop2_side
-XQ2 avdd 0 np2 nn2 0 0 d2 db2 comparator
+XQ2 avdd 0 np2 nn2 0 avdd d2 db2 comparator
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop2_fixture
+
+* A 1 TOhm shunt on every node lets the operating point start, where the resistor models of the
+* bias block leave the first matrix singular. It is open against the capacitors above 100 Hz.
+.options rshunt=1e12
 
 .control
 op

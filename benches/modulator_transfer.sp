@@ -17,7 +17,7 @@ RTEST test_source test 100
 XDUT avdd dvdd 0 inp inn vcm vrefp vrefn iref clk rst test dout modulator
 CDOUT dout 0 20f $ counter input
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .tran 1n {137.3*period} 0 5n uic
 
 .control

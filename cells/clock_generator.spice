@@ -4,10 +4,10 @@
 xc0 CLK clock_b AVDD VSS clock_generator_inv wn=1u wp=2.5u $ drives one set gate
 
 * PHASE 1
-* The set gate is an inverter whose PMOS source is the P2B pin, so gap1 can only rise after P2 has fallen.
+* The set gate is an inverter whose PMOS source is the P2B pin, and gap1 cannot rise before P2 has fallen.
 * Each delay resistor sits in a PMOS branch only, which delays one edge and leaves the other one fast.
 xa1p set1 clock_b P2B AVDD sg13_hv_pmos w=1u l=0.4u $ charges the gap node through xa1r
-xa1r set1 gap1 VSS rppd w=0.5u l=57u b=0 $ 29 kOhm, sets the non-overlap gap
+xa1r set1 gap1 VSS rppd w=0.5u l=68u b=0 $ 35 kOhm, sets the non-overlap gap, 3 ns at ff_cold with the complement skew
 xa1n gap1 clock_b VSS VSS sg13_hv_nmos w=1u l=0.45u $ ends the phase within 1 ns
 xa1c gap1 VSS cap_cmim w=9u l=9u $ 123 fF, sets the non-overlap gap
 xa2 gap1 early1_b AVDD VSS clock_generator_inv wn=1u wp=2.5u $ trips with xa5 on the slow gap1 ramp
@@ -17,7 +17,7 @@ xa5p lead1_top gap1 AVDD AVDD sg13_hv_pmos w=4u l=0.4u $ feeds the lead resistor
 xa5r lead1_top lead1 VSS rppd w=0.5u l=47u b=0 $ 24 kOhm, sets the P1E lead
 xa5n lead1 gap1 VSS VSS sg13_hv_nmos w=4u l=0.45u $ starts P1 together with P1E
 xa5c lead1 VSS cap_cmim w=9u l=9u $ 123 fF, sets the P1E lead
-* Once P1 starts to fall, xa5b shorts the lead resistor, so P1 falls in about 2 ns instead of following the RC ramp.
+* Once P1 starts to fall, xa5b shorts the lead resistor and P1 finishes its fall in about 2 ns instead of following the RC ramp.
 xa5b lead1 P1 lead1_top AVDD sg13_hv_pmos w=4u l=0.4u $ as strong as xa5p
 xa6 lead1 P1 AVDD VSS clock_generator_inv wn=12u wp=10u $ 0.6 pF, low threshold for a fast fall
 xa7 P1 P1B AVDD VSS clock_generator_inv wn=6u wp=15u $ 0.6 pF, one gate delay behind P1
@@ -37,7 +37,7 @@ xt3 test VSS cap_cmim w=12.9u l=12.9u $ 252 fF, holds the rail during P1T edges
 
 * PHASE 2
 xb1p set2 CLK P1B AVDD sg13_hv_pmos w=1u l=0.4u $ charges the gap node through xb1r
-xb1r set2 gap2 VSS rppd w=0.5u l=57u b=0 $ 29 kOhm, sets the non-overlap gap
+xb1r set2 gap2 VSS rppd w=0.5u l=68u b=0 $ 35 kOhm, sets the non-overlap gap
 xb1n gap2 CLK VSS VSS sg13_hv_nmos w=1u l=0.45u $ ends the phase within 1 ns
 xb1c gap2 VSS cap_cmim w=9u l=9u $ 123 fF, sets the non-overlap gap
 xb2 gap2 early2_b AVDD VSS clock_generator_inv wn=1u wp=2.5u $ trips with xb5 on the slow gap2 ramp
@@ -60,7 +60,7 @@ xr1 reset_sample RSTIB AVDD VSS clock_generator_inv wn=3u wp=3u $ 0.2 pF, low th
 xr1p reset_sample RSTIB AVDD AVDD sg13_hv_pmos w=1u l=0.4u $ keeper, restores the NMOS-passed high
 xr1n reset_sample RSTIB VSS VSS sg13_hv_nmos w=0.35u l=3u $ keeper, weak enough for the pass devices
 xr2 RSTIB RSTI AVDD VSS clock_generator_inv wn=1.5u wp=4u $ 0.2 pF
-* RSTIB reaches the second latch through a 46 ns RC, so that latch still sees the previous cycle while RSTI changes inside the window.
+* RSTIB reaches the second latch through a 46 ns RC. That latch still sees the previous cycle while RSTI changes inside the window.
 xr3r RSTIB rstib_delayed VSS rppd w=0.5u l=97u b=0 $ 49 kOhm, hold delay
 xr3c rstib_delayed VSS cap_cmim w=25u l=25u $ 0.94 pF, hold delay
 xr3a rstib_delayed CLK late_between VSS sg13_hv_nmos w=1u l=0.45u $ passes RSTIB in the window
@@ -68,7 +68,7 @@ xr3b late_between P2 late_sample VSS sg13_hv_nmos w=1u l=0.45u $ passes RSTIB in
 * late_sample holds its low level on xr3d alone during the cycle after RST is released.
 xr3d late_sample VSS cap_cmim w=4u l=4u $ 25 fF, hold
 xr3k late_sample RSTL AVDD AVDD sg13_hv_pmos w=0.35u l=3u $ keeper, weak enough for the pass devices
-xr3s late_sample reset_sample VSS VSS sg13_hv_nmos w=1u l=0.45u $ sets RSTL with RSTI, beats the pass devices
+xr3s late_sample reset_sample VSS VSS sg13_hv_nmos w=1u l=0.45u $ sets RSTL as soon as RST is sampled high, beats the pass devices
 xr3 late_sample RSTL AVDD VSS clock_generator_inv wn=0.5u wp=1.2u $ 20 fF
 
 * GATES

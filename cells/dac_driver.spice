@@ -1,7 +1,7 @@
 .subckt dac_driver AVDD VSS P2 D P2D P2DB P2ND P2NDB
 
 * DECISION RAILS
-* The NMOS of each output NAND ends on a rail made from D instead of on VSS, so the rail inverter is also the D half of the NAND stack.
+* The NMOS of each output NAND ends on a rail made from D instead of on VSS, which makes the rail inverter the D half of the NAND stack.
 * While its rail is at AVDD, an output stays high because both ends of its NMOS sit near AVDD.
 xd0 D decision_b AVDD VSS dac_driver_inv wn=6u wp=3u $ sinks the P2DB discharge
 xd1 decision_b decision AVDD VSS dac_driver_inv wn=6u wp=3u $ sinks the P2NDB discharge

@@ -89,6 +89,6 @@ project that covers each case.
        reaches plus and minus 0.69 V at -6 dBFS. A cascode that loses gain beyond 0.25 V a side would
        pass the row.
      - moderate
-     - ``ota1_dc`` walks X1 in 0.1 V steps from -0.7 V to +0.7 V and reports the smallest incremental
-       gain over the fourteen steps. The model will take that figure (pending).
+     - ``ota1_dc`` walks X1 in 0.14 V steps from -0.7 V to +0.7 V and reports the smallest incremental
+       gain over the ten steps. The model will take that figure (pending).
      - ``ota1_dc`` at every corner, and its unit test with a gain that falls on either side.

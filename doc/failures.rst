@@ -11,18 +11,35 @@ and the transient operating point all failed, with every node at NaN. The non-ov
 clock generator and the flip-flops of the reset synchronizer are bistable, so a DC solution is not
 unique, and the switched-capacitor nodes have no DC path at all. Every transient bench now starts
 from zero (``uic``) with AVDD, DVDD, the references, IREF and CLK ramping up together in the first
-microsecond, as on the chip. RST is held for ten cycles after the ramp so that the common-mode loops
-settle before the integrators are released.
+microsecond, as on the chip. RST is held for about five cycles after the ramp so that the common-mode
+loops settle before the integrators are released.
 
-Time step too small at the VCM pin
-----------------------------------
-With ``reltol=1e-3`` and Gear integration the 128-cycle modulator run stopped at 12 to 17 us with
-"timestep too small" on the node ``vcm``, where the 100 Ohm source meets the sampling switches and
-the CMFB capacitors. The PDK's MIM model puts 55 mOhm in series with each unit, which makes that node
-very stiff at a switching edge. Trapezoidal integration with a 1 TOhm shunt on every node
-(``rshunt=1e12``, 1 pA at 1 V) runs through at the same tolerance. The shunt moves no figure that we
-measure. The gain bench keeps Gear at ``reltol=1e-5``, because it resolves microvolt steps on the
-summing node.
+Time step too small at relaxed tolerance
+----------------------------------------
+With ``reltol=1e-3`` the 128-cycle modulator run stopped between 8 and 23 us with "timestep too
+small", in Gear and in trapezoidal integration, with or without a 1 TOhm shunt on every node or a
+larger gmin. ngspice named the node ``vcm``, but the nodes that moved at the failing step were the
+RC delay nodes of the clock generator, each time within a few ns after a clock edge. Taking VCM from
+an ideal source, or the MIM units without their series resistance, did not help. We did not find a
+setting at ``reltol=1e-3`` that ran through, so every bench runs at ``reltol=1e-4``: the 128-cycle
+and start-up benches with trapezoidal integration, which needs about a third fewer iterations than
+Gear here, and the gain and settling benches with Gear.
+
+Operating point of the loop benches
+-----------------------------------
+With one bias block shared by the phase 1 and the phase 2 networks, gmin and source stepping failed
+and ngspice's transient fallback settled integrator 1's OTAs with their inputs at 1.6 and 2.4 V, far
+from VCMI, which gave phase margins of a wrong operating point. Each network solved alone. Each
+network now has its own bias block, and the benches print the input and output common mode they ran
+at.
+
+Common-mode offset of the SC CMFB
+---------------------------------
+The output common mode of both integrators sat 23 to 26 mV above VCM at tt, against a 50 mV limit,
+while the CMFB capacitors and the CMC node were at their intended levels in phase 1. The channel
+charge of the 1 um switches between the CMFB capacitors and CMC lands on CMC when phase 1 ends, and
+the OTA then moves its outputs until Cc has brought CMC back. The switches on the CMC side are now
+0.5 um wide and Cc is two units a side, which brought the offset of integrator 1 to 9 mV.
 
 Replica sink of the bias network
 --------------------------------
@@ -57,5 +74,26 @@ Run time of the 128-cycle benches
 ---------------------------------
 The whole modulator took about 10 core-minutes for 141 cycles at tt, against 6. Over 80 % of the
 time is spent evaluating the PSP models, and the first clock generator held 124 of the 320
-transistors. The clock generator and DAC driver were redrawn with fewer devices, and the 128-cycle
-benches run with trapezoidal integration at ``reltol=1e-3`` (see above).
+transistors and the DAC driver 22. The clock generator was redrawn with 58 transistors (inverters
+with the gap and lead resistors in their PMOS branches, complements from the next inverter, and two
+windowed latches for the reset), the DAC driver with 12, and OTA2's input pair and sinks became
+single fingered devices, since its offset is divided by the gain of integrator 1. With trapezoidal
+integration the 128-cycle run takes about 4.5 core-minutes at tt.
+
+Lean clock generator
+--------------------
+The redrawn clock generator needed these fixes before it met its timing at every corner:
+
+- P1E rose 2.8 ns after P1, because the slow gap ramp drove two stages with different switching
+  points. A sharpening inverter now drives P1E, and the two thresholds are matched.
+- P1 and P2 fell in about 3 ns and the DAC driver's fall delay was 1.3 ns, because the lead RC ramp
+  drove the output stage directly. A PMOS across the lead resistor, gated by the phase itself, and a
+  low-threshold output stage make the fall sharp.
+- P1T lagged P1 by two gate delays while its complement hung on the TEST rail of P1I. A second TEST
+  rail makes P1I and P1T symmetric.
+- RSTIB fell in 6.4 ns on RST assertion, because the NMOS pass devices of the reset latch only reach
+  AVDD less a threshold. A low-threshold RSTIB stage and a stronger keeper fixed the edge.
+- RSTL dipped for 2 ns when RST returned one cycle after release, because its set device took RSTI,
+  which arrives after the latch is written. It now takes the sampled node.
+- At ss_hot the phase was 235.8 ns wide and the lead 4.08 ns, so the gap and lead resistors were
+  retuned.
