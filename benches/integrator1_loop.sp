@@ -122,9 +122,17 @@ XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
 + 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop1_side
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop1_fixture
 
-* A 1 TOhm shunt on every node lets the operating point start, where the resistor models of the
-* bias block leave the first matrix singular. It is open against the capacitors above 100 Hz.
-.options rshunt=1e12
+* OPERATING POINT
+* The resistor models of the bias block leave the first matrix singular, and gmin and source stepping
+* then fail at some corners. A 100 GOhm shunt on every node (open against the capacitors above 100 Hz)
+* and a starting guess near the expected levels let the operating point converge directly.
+.options rshunt=1e11
+.nodeset v(vbp1)={vdd-1.15} v(vbpc1)={vdd-1.6} v(vbnc1)=1.42 v(vbn1)=1.01 v(vcmi1)={vdd/3}
++ v(xb1.cm1)={vdd*5/6} v(xb1.cm2)={vdd*4/6} v(xb1.cm3)={vdd/2} v(xb1.cm5)={vdd/6}
++ v(sump1)={vdd/3} v(sumn1)={vdd/3} v(np1)=1.5 v(nn1)=1.5 v(cmc1)=1.01
+.nodeset v(vbp2)={vdd-1.15} v(vbpc2)={vdd-1.6} v(vbnc2)=1.42 v(vbn2)=1.01 v(vcmi2)={vdd/3}
++ v(xb2.cm1)={vdd*5/6} v(xb2.cm2)={vdd*4/6} v(xb2.cm3)={vdd/2} v(xb2.cm5)={vdd/6}
++ v(sump2)={vdd/3} v(sumn2)={vdd/3} v(np2)=1.5 v(nn2)=1.5 v(cmc2)=1.01
 
 .control
 op

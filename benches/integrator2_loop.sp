@@ -105,9 +105,21 @@ XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
 XQ2 avdd 0 np2 nn2 0 avdd d2 db2 comparator
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop2_fixture
 
-* A 1 TOhm shunt on every node lets the operating point start, where the resistor models of the
-* bias block leave the first matrix singular. It is open against the capacitors above 100 Hz.
-.options rshunt=1e12
+* OPERATING POINT
+* The resistor models of the bias block leave the first matrix singular, and gmin and source stepping
+* then fail at some corners. A 100 GOhm shunt on every node (open against the capacitors above 100 Hz)
+* and a starting guess near the expected levels let the operating point converge directly.
+.options rshunt=1e11
+.nodeset v(vbp1)={vdd-1.15} v(vbpc1)={vdd-1.6} v(vbnc1)=1.42 v(vbn1)=1.01 v(vcmi1)={vdd/3}
++ v(xb1.cm1)={vdd*5/6} v(xb1.cm2)={vdd*4/6} v(xb1.cm3)={vdd/2} v(xb1.cm5)={vdd/6}
++ v(sump1)={vdd/3} v(sumn1)={vdd/3} v(np1)=1.5 v(nn1)=1.5 v(cmc1)=1.01
+.nodeset v(vbp2)={vdd-1.15} v(vbpc2)={vdd-1.6} v(vbnc2)=1.42 v(vbn2)=1.01 v(vcmi2)={vdd/3}
++ v(xb2.cm1)={vdd*5/6} v(xb2.cm2)={vdd*4/6} v(xb2.cm3)={vdd/2} v(xb2.cm5)={vdd/6}
++ v(sump2)={vdd/3} v(sumn2)={vdd/3} v(np2)=1.5 v(nn2)=1.5 v(cmc2)=1.01
+.nodeset v(xq1.outp)={vdd} v(xq1.outn)={vdd} v(xq1.drainp)={vdd} v(xq1.drainn)={vdd} v(xq1.tail)=0
++ v(xq1.set)=0 v(xq1.clear)=0 v(xq1.q)=0 v(xq1.qb)={vdd} v(d1)=0 v(db1)={vdd}
+.nodeset v(xq2.outp)={vdd} v(xq2.outn)={vdd} v(xq2.drainp)={vdd} v(xq2.drainn)={vdd} v(xq2.tail)=0
++ v(xq2.set)=0 v(xq2.clear)=0 v(xq2.q)=0 v(xq2.qb)={vdd} v(d2)=0 v(db2)={vdd}
 
 .control
 op

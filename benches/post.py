@@ -44,8 +44,10 @@ def modulator_dc():
 def modulator_transfer():
     data = table("modulator_transfer")
     ones, start, stop = counted(data)
-    test = float(np.mean(column(data, "v(test_source)"))) > float(np.max(column(data, "v(clk)"))) / 2
-    level = float(np.mean(column(data, "v(inp_source)") - column(data, "v(inn_source)")))
+    # The sources ramp up with the supply, so their levels are read where the count begins.
+    time = column(data, "time")
+    test = float(measure.sample(time, column(data, "v(test_source)"), start)[0]) > float(np.max(column(data, "v(clk)"))) / 2
+    level = float(measure.sample(time, column(data, "v(inp_source)") - column(data, "v(inn_source)"), start)[0])
     expected = measure.ideal_count(0 if test else round(level, 6), CYCLES)
     return {"ones": ones, "expected_ones": expected, "count_error": abs(ones - expected)}
 

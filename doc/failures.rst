@@ -27,11 +27,17 @@ Gear here, and the gain and settling benches with Gear.
 
 Operating point of the loop benches
 -----------------------------------
-With one bias block shared by the phase 1 and the phase 2 networks, gmin and source stepping failed
-and ngspice's transient fallback settled integrator 1's OTAs with their inputs at 1.6 and 2.4 V, far
-from VCMI, which gave phase margins of a wrong operating point. Each network solved alone. Each
-network now has its own bias block, and the benches print the input and output common mode they ran
-at.
+The AC loop benches need an operating point, and it failed in three ways. With one bias block shared
+by the phase 1 and phase 2 networks, gmin and source stepping failed and ngspice's transient fallback
+settled integrator 1's OTAs with their inputs at 1.6 and 2.4 V, far from VCMI, so the phase margins
+belonged to a wrong point. With a bias block for each network the first matrix was still singular at
+the rppd resistors of the VCMI divider, and at some corners every node went to NaN. The latches of the
+comparator load added two stable states. Each network now has its own bias block, the comparator load
+is held in precharge with RSTL high, every node has a 100 GOhm shunt (open against the capacitors
+above 100 Hz), and a starting guess near the expected levels is given to the bias nets, the summing
+nodes, the outputs and the comparator. The benches print the input and output common mode they ran
+at; at ff_cold integrator 1's operating point still comes from the transient fallback, at the
+expected levels.
 
 Common-mode offset of the SC CMFB
 ---------------------------------
@@ -62,6 +68,13 @@ switch while both StrongARM outputs sagged together at the start of a decision, 
 capacitance then loaded the two outputs unequally, according to the state of the SR latch. The set
 and clear NOR gates now have a strong pull-down and a weak, long pull-up, which keeps them low through
 the sag, and the memory is under 10 uV.
+
+Non-overlap gap at the fast corner
+----------------------------------
+With the lean clock generator the smallest gap between the switch drives was 2.90 ns at ff_cold,
+below the 3 ns row, because each complement comes one inverter later than its true phase. The gap
+resistors were lengthened from 57 to 68 um, which gives 3.30 to 6.22 ns over the four corners in
+``integrator1_settle``.
 
 Non-overlap gap of the first clock generator
 --------------------------------------------

@@ -1,0 +1,93 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+PERIOD = 1 / 2.048e6
+
+
+def write_stream(folder, level, test, bits, vdd=3.3, dvdd=1.2, ramp=1e-6, step=2e-9):
+    """A modulator_transfer table: sources that ramp up with the supply, reset released inside
+    phase 2 of the seventh cycle, and DOUT taking each bit 20 ns after its rising clock edge."""
+    released, first_edge = 6.75 * PERIOD, 7 * PERIOD
+    time = np.arange(0, first_edge + (len(bits) + 0.9) * PERIOD, step)
+    share = np.clip(time / ramp, 0, 1)
+    clock = np.where((time % PERIOD) < PERIOD / 2, vdd, 0.0) * share
+    reset = np.where(time < released, vdd, 0.0) * share
+    dout = np.zeros_like(time)
+    for k, bit in enumerate(bits):
+        dout[time >= first_edge + k * PERIOD + 20e-9] = bit * dvdd
+    columns = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(dout)": dout,
+               "v(test_source)": test * vdd * share, "v(inp_source)": (1.5 + level / 2) * share,
+               "v(inn_source)": (1.5 - level / 2) * share, "v(dvdd)": dvdd * share}
+    rows = np.column_stack(list(columns.values()))
+    with open(folder / "modulator_transfer.txt", "w") as file:
+        file.write(" " + " ".join(columns) + "\n")
+        np.savetxt(file, rows, fmt="%.9e")
+
+
+def run_post(folder, bench):
+    done = subprocess.run([sys.executable, str(BENCHES / "post.py"), bench], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    return done.returncode, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("ones, error", [(26, 0), (28, 2), (23, 3)])
+def test_transfer_error_against_the_ideal_count_at_minus_0_6(tmp_path, ones, error):
+    bits = [0] + [1] * ones + [0] * (128 - ones) + [0]
+    write_stream(tmp_path, -0.6, 0, bits)
+    code, figures = run_post(tmp_path, "modulator_transfer")
+    assert code == 0
+    assert figures["expected_ones"] == 26
+    assert figures["count_error"] == error
+
+
+def test_transfer_with_test_expects_zero_input(tmp_path):
+    bits = [0] + [1, 0] * 64 + [0]
+    write_stream(tmp_path, -0.6, 1, bits)
+    code, figures = run_post(tmp_path, "modulator_transfer")
+    assert code == 0
+    assert figures["expected_ones"] == 64
+    assert figures["count_error"] == 0
+
+
+def test_transfer_fails_on_a_missing_table(tmp_path):
+    code, figures = run_post(tmp_path, "modulator_transfer")
+    assert code != 0 and not figures
+
+
+def write_steps(folder, gain, offset, vdd=3.3, step=1e-9):
+    """An ota1_dc table: X1 held in each cycle at the level that the stimulus walks it to, and the
+    summing nodes at offset + X1/gain, with the early phase 2 falling 4 ns after each rising clock edge."""
+    released = 6.75 * PERIOD
+    time = np.arange(0, 22.2 * PERIOD, step)
+    cycle = np.floor(time / PERIOD)
+    clock = np.where((time % PERIOD) < PERIOD / 2, vdd, 0.0)
+    reset = np.where(time < released, vdd, 0.0)
+    early = np.where((time % PERIOD) > PERIOD / 2 + 5e-9, vdd, 0.0)
+    early[(time % PERIOD) < 4e-9] = vdd
+    # X1 after the phase 2 of counted cycle k (k = 0 from the seventh rising edge).
+    k = cycle - 7 - np.where((time % PERIOD) > PERIOD / 2 + 60e-9, 0, 1)
+    level = np.where(k < 0, 0.0, np.where(k < 5, -0.14 * (k + 1), -0.7 + 0.14 * (k - 4)))
+    error = offset + level / gain
+    columns = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(p2e)": early, "v(x1p)": 1.5 + level / 2,
+               "v(x1n)": 1.5 - level / 2, "v(xi1.sum_p)": 1.1 - error / 2, "v(xi1.sum_n)": 1.1 + error / 2}
+    with open(folder / "ota1_dc.txt", "w") as file:
+        file.write(" " + " ".join(columns) + "\n")
+        np.savetxt(file, np.column_stack(list(columns.values())), fmt="%.12e")
+
+
+@pytest.mark.parametrize("gain_db, offset_mv", [(70, 0.8), (55, -1.2)])
+def test_ota1_gain_and_offset_from_the_walk(tmp_path, gain_db, offset_mv):
+    write_steps(tmp_path, 10 ** (gain_db / 20), offset_mv * 1e-3)
+    code, figures = run_post(tmp_path, "ota1_dc")
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert figures["vos_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert figures["swing_low_v"] == pytest.approx(-0.7, abs=1e-6)
+    assert figures["swing_high_v"] == pytest.approx(0.7, abs=1e-6)
