@@ -91,7 +91,8 @@ def ota1_dc():
     common_in = measure.sample(time, (column(data, "v(xi1.sum_n)") + column(data, "v(xi1.sum_p)")) / 2, ends)
     common_out = measure.sample(time, (column(data, "v(x1p)") + column(data, "v(x1n)")) / 2, ends)
     return {"gain_db": 20 * np.log10(gain), "vos_mv": offset * 1e3, "swing_low_v": float(output.min()),
-            "swing_high_v": float(output.max()), "vcm_in_v": float(common_in.mean()), "vcm_out_v": float(common_out.mean())}
+            "swing_high_v": float(output.max()), "span_v": float(min(-output.min(), output.max())),
+            "vcm_in_v": float(common_in.mean()), "vcm_out_v": float(common_out.mean())}
 
 
 def integrator1_settle():

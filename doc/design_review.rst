@@ -91,4 +91,5 @@ project that covers each case.
      - moderate
      - ``ota1_dc`` walks X1 in 0.14 V steps from -0.7 V to +0.7 V and reports the smallest incremental
        gain over the ten steps. The model will take that figure (pending).
-     - ``ota1_dc`` at every corner, and its unit test with a gain that falls on either side.
+     - ``ota1_dc`` at every corner; the project row ``ota1_gain_span`` holds the walk to at least
+       0.69 V on each side; unit tests with a gain that falls on either side.

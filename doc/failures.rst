@@ -45,7 +45,8 @@ The output common mode of both integrators sat 23 to 26 mV above VCM at tt, agai
 while the CMFB capacitors and the CMC node were at their intended levels in phase 1. The channel
 charge of the 1 um switches between the CMFB capacitors and CMC lands on CMC when phase 1 ends, and
 the OTA then moves its outputs until Cc has brought CMC back. The switches on the CMC side are now
-0.5 um wide and Cc is two units a side, which brought the offset of integrator 1 to 9 mV.
+0.5 um wide and Cc is two units a side, which brings the worst common-mode error of the two
+integrators to 8 to 16 mV over the corners in ``integrator_start``.
 
 Replica sink of the bias network
 --------------------------------

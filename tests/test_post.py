@@ -91,3 +91,4 @@ def test_ota1_gain_and_offset_from_the_walk(tmp_path, gain_db, offset_mv):
     assert figures["vos_mv"] == pytest.approx(offset_mv, abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(-0.7, abs=1e-6)
     assert figures["swing_high_v"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["span_v"] == pytest.approx(0.7, abs=1e-6)

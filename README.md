@@ -27,7 +27,28 @@ loads and the PDK's computed junction areas, made by `signoff run signoff/modula
 run; the per-corner values are in `build/signoff/modulator/spec/values.csv` after a run). No block is
 drawn yet, so no figure is extracted, and the model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Netlist | Run |
+|---|---|---|---|---|---|
+| ota1_gain, OTA1 DC gain over plus and minus 0.7 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.9) | ss_hot | schematic | `ota1_dc` |
+| integrator1_pm, worse of the two phases | at least 55 deg | 85.4 deg (85.4 to 94.2) | ff_cold | schematic | `integrator1_loop` |
+| integrator2_pm, worse of the two phases | at least 55 deg | 88.2 deg (88.2 to 92.6) | ff_cold | schematic | `integrator2_loop` |
+| cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.3 mV (8.2 to 16.3) | ff_cold | schematic | `integrator_start` |
+| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 89.9 ns (66.5 to 89.9) | ss_hot | schematic | `integrator1_settle` |
+| ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.74 mV | tt | schematic | `ota1_dc` |
+| ota1_offset_extracted (stretch) | at most 1.0 mV | not extracted (0.74 mV on the schematic) | tt | schematic | `ota1_dc` |
+| ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | schematic | `modulator_dc` |
+| function_typical, count error at -0.6 V and with TEST | at most 3 | TRANSFER_FIGURE | tt | schematic | `modulator_transfer` |
+| power, AVDD and DVDD | at most 2.3 mW | 0.873 mW (0.772 to 0.980 over the corners) | tt | schematic | `modulator_dc` |
+| ota1_gain_span, project row | at least 0.69 V | SPAN_FIGURE | | schematic | `ota1_dc` |
+| clock_gap, project row | 3 to 8 ns | 3.30 ns (3.30 to 6.22) | ff_cold | schematic | `integrator1_settle` |
+| sndr, sfdr (stretch), model_match | see the specification | not built | | model | |
+| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | see the specification | not built | | | |
+
+The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
+parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt. Further figures that the
+benches print at every corner include the OTA1 input and output common mode in the running integrator
+(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 60 MHz), the settling overshoot
+(0 to 3.9 %) and the planted fault `ota1_short_top_sources`, which the sign-off run catches.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
@@ -39,7 +60,7 @@ Two commands, from the repository root:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the modulator for 128 cycles from reset at 0.5 V differential in, at the typical corner, and prints its ones count and power |
-| `make test` | The CI command: unit tests of the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make test` | The CI command: unit tests of the measurements, then `signoff run signoff/modulator.toml` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice
 45 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
@@ -70,15 +91,28 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
   reference through 1 unit on Ci2 of 2 units, so X1 swings half as far as in the classic loop.
 - The OTA inputs sit at VCMI, about AVDD/3, because the PMOS input pair has no headroom at 1.5 V at
   3.0 V and -40 C. The outputs sit at VCM.
-- Every bench feeds its signals, references and clock through 100 Ohm with 2 ns edges, and ramps all
-  sources up with AVDD from zero, because the clock generator's latches have no unique operating point.
+- Every bench feeds its signals, references and clock through 100 Ohm with 2 ns edges. The transient
+  benches ramp all sources up with AVDD from zero, because the clock generator's latches have no unique
+  operating point, and release RST about five cycles after the ramp.
 
 The design review is in `doc/design_review.rst`, and the design failures met so far, with their causes
 and fixes, are in `doc/failures.rst`.
 
 ## Benches and run times
 
-RUN_TIMES
+The longest benches, measured as the wall time of single-threaded runs during a full sign-off run on
+8 cores (so each had one core):
+
+| Bench | Simulated | Core-minutes |
+|---|---|---|
+| `modulator_dc`, 128 counted cycles | 137 cycles | 3.9 to 4.6 (4.4 at tt) |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | 4.2 to 4.3 at tt |
+| `integrator_start` | 25.6 us | 1.5 to 1.8 |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | 0.65 to 0.8 |
+| `integrator1_settle` | 8 cycles | 0.45 to 0.5 |
+
+A whole `signoff run` took 11.4 minutes of wall time and 76 core-minutes on 8 cores, the planted fault
+included. CI_TIME
 
 ## Repository
 
