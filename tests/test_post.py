@@ -92,3 +92,22 @@ def test_ota1_gain_and_offset_from_the_walk(tmp_path, gain_db, offset_mv):
     assert figures["swing_low_v"] == pytest.approx(-0.7, abs=1e-6)
     assert figures["swing_high_v"] == pytest.approx(0.7, abs=1e-6)
     assert figures["span_v"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_ones_and_power_of_the_counted_window(tmp_path):
+    bits = [0] + [1, 1, 1, 0] * 32 + [1]
+    write_stream(tmp_path, 0.5, 0, bits)
+    table = np.loadtxt(tmp_path / "modulator_transfer.txt", skiprows=1)
+    time = table[:, 0]
+    # AVDD draws 265 uA and DVDD 2 uA once the ramp is over; ngspice reports them as negative source currents.
+    avdd, dvdd = 3.3 * np.clip(time / 1e-6, 0, 1), table[:, 7]
+    columns = {"time": time, "v(clk)": table[:, 1], "v(rst)": table[:, 2], "v(dout)": table[:, 3],
+               "v(avdd)": avdd, "v(dvdd)": dvdd, "i(vavdd)": np.where(time > 2e-6, -265e-6, -1e-3),
+               "i(vdvdd)": np.full_like(time, -2e-6)}
+    with open(tmp_path / "modulator_dc.txt", "w") as file:
+        file.write(" " + " ".join(columns) + "\n")
+        np.savetxt(file, np.column_stack(list(columns.values())), fmt="%.9e")
+    code, figures = run_post(tmp_path, "modulator_dc")
+    assert code == 0
+    assert figures["ones"] == 96
+    assert figures["power_mw"] == pytest.approx(3.3 * 0.265 + 1.2 * 0.002, rel=1e-4)

@@ -23,9 +23,10 @@ repeated instances a device, so that the offset of the channel is designed in ra
 ## Results
 
 Every figure below is from a schematic simulation in ngspice with the PDK's models, estimated wire
-loads and the PDK's computed junction areas, made by `signoff run signoff/modulator.toml` (the last full
-run; the per-corner values are in `build/signoff/modulator/spec/values.csv` after a run). No block is
-drawn yet, so no figure is extracted, and the model does not exist yet.
+loads and the PDK's computed junction areas. All come from the `signoff run signoff/modulator.toml` that
+`.ci/run` made in a clean clone of this repository, which ended SIGNOFF OPEN. After a run, the values
+of every corner are in `build/signoff/modulator/spec/values.csv`. No block is drawn yet, so no figure
+is extracted, and the model does not exist yet.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -37,18 +38,19 @@ drawn yet, so no figure is extracted, and the model does not exist yet.
 | ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.74 mV | tt | schematic | `ota1_dc` |
 | ota1_offset_extracted (stretch) | at most 1.0 mV | not extracted (0.74 mV on the schematic) | tt | schematic | `ota1_dc` |
 | ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | schematic | `modulator_dc` |
-| function_typical, count error at -0.6 V and with TEST | at most 3 | TRANSFER_FIGURE | tt | schematic | `modulator_transfer` |
+| function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 0 with TEST (64 ones) | tt | schematic | `modulator_transfer` |
 | power, AVDD and DVDD | at most 2.3 mW | 0.873 mW (0.772 to 0.980 over the corners) | tt | schematic | `modulator_dc` |
-| ota1_gain_span, project row | at least 0.69 V | SPAN_FIGURE | | schematic | `ota1_dc` |
+| ota1_gain_span, project row | at least 0.69 V | 0.6995 V (0.6995 to 0.6998) | ss_cold | schematic | `ota1_dc` |
 | clock_gap, project row | 3 to 8 ns | 3.30 ns (3.30 to 6.22) | ff_cold | schematic | `integrator1_settle` |
-| sndr, sfdr (stretch), model_match | see the specification | not built | | model | |
+| sndr, sfdr (stretch), model_match | see the specification | not built | | | |
 | logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | see the specification | not built | | | |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
 parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt. Further figures that the
 benches print at every corner include the OTA1 input and output common mode in the running integrator
-(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 60 MHz), the settling overshoot
-(0 to 3.9 %) and the planted fault `ota1_short_top_sources`, which the sign-off run catches.
+(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 60 MHz) and the settling
+overshoot (0 to 3.9 %). The sign-off run also plants the fault `ota1_short_top_sources` (OTA1's top
+sources drawn at the minimum length) in a copy of the project, and the ota1_gain row catches it.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
@@ -112,7 +114,7 @@ The longest benches, measured as the wall time of single-threaded runs during a 
 | `integrator1_settle` | 8 cycles | 0.45 to 0.5 |
 
 A whole `signoff run` took 11.4 minutes of wall time and 76 core-minutes on 8 cores, the planted fault
-included. CI_TIME
+included. The whole of `.ci/run` in a clean clone took 12 minutes.
 
 ## Repository
 
