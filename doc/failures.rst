@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. All runs are schematic runs in ngspice with the
-PDK's models.
+PDK's models. A figure that names a bench comes from that bench of the sign-off configuration; the
+others come from the development decks of each block, which are not kept in the repository.
 
 Operating point of the clock generator
 --------------------------------------
@@ -74,8 +75,18 @@ Non-overlap gap at the fast corner
 ----------------------------------
 With the lean clock generator the smallest gap between the switch drives was 2.90 ns at ff_cold,
 below the 3 ns row, because each complement comes one inverter later than its true phase. The gap
-resistors were lengthened from 57 to 68 um, which gives 3.30 to 6.22 ns over the four corners in
-``integrator1_settle``.
+resistors were lengthened from 57 to 68 um, which gave 3.30 to 6.22 ns over the four corners in
+``integrator1_settle``, at the cost of a phase of about 235.6 ns at ss_hot.
+
+Capacitor units in the clock generator
+--------------------------------------
+The lean clock generator used 123 fF, 25 fF and 0.94 pF MIM capacitors, where every capacitor must be
+built from 250 fF units. A straight rescale (one unit and half the resistor) made the 1 um set PMOS a
+large part of the gap RC, so the ss_hot gap grew and its phase fell to 234.7 ns. The set devices are
+now 8 um wide, the complement inverters 1.5 times stronger, and the lead resistors were lengthened
+after the first rescale gave a 1.99 ns lead at ff_cold. The 25 fF hold node of the reset latch became
+a static latch with a weak keeper, so it holds no level on a capacitor. ``integrator1_settle`` finds
+gaps of 3.35 to 5.45 ns, and the development deck phases of at least 236.0 ns at ss_hot.
 
 Non-overlap gap of the first clock generator
 --------------------------------------------
