@@ -103,7 +103,8 @@ transistors and the DAC driver 22. The clock generator was redrawn with 58 trans
 with the gap and lead resistors in their PMOS branches, complements from the next inverter, and two
 windowed latches for the reset), the DAC driver with 12, and OTA2's input pair and sinks became
 single fingered devices, since its offset is divided by the gain of integrator 1. With trapezoidal
-integration the 128-cycle run takes about 4.5 core-minutes at tt.
+integration the 128-cycle run took 4.4 core-minutes at tt, and 5.4 in the last CI run, after the
+clock generator's capacitors became 250 fF units.
 
 Lean clock generator
 --------------------

@@ -33,23 +33,23 @@ is extracted, and the model does not exist yet.
 | ota1_gain, OTA1 DC gain over plus and minus 0.7 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.9) | ss_hot | schematic | `ota1_dc` |
 | integrator1_pm, worse of the two phases | at least 55 deg | 85.4 deg (85.4 to 94.2) | ff_cold | schematic | `integrator1_loop` |
 | integrator2_pm, worse of the two phases | at least 55 deg | 88.2 deg (88.2 to 92.6) | ff_cold | schematic | `integrator2_loop` |
-| cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.3 mV (8.2 to 16.3) | ff_cold | schematic | `integrator_start` |
-| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 89.9 ns (66.5 to 89.9) | ss_hot | schematic | `integrator1_settle` |
+| cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.4 mV (8.2 to 16.4) | ff_cold | schematic | `integrator_start` |
+| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 90.9 ns (66.5 to 90.9) | ss_hot | schematic | `integrator1_settle` |
 | ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.74 mV | tt | schematic | `ota1_dc` |
 | ota1_offset_extracted (stretch) | at most 1.0 mV | not extracted (0.74 mV on the schematic) | tt | schematic | `ota1_dc` |
 | ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | schematic | `modulator_dc` |
 | function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 0 with TEST (64 ones) | tt | schematic | `modulator_transfer` |
-| power, AVDD and DVDD | at most 2.3 mW | 0.873 mW (0.772 to 0.980 over the corners) | tt | schematic | `modulator_dc` |
+| power, AVDD and DVDD | at most 2.3 mW | 0.888 mW (0.785 to 0.999 over the corners) | tt | schematic | `modulator_dc` |
 | ota1_gain_span, project row | at least 0.69 V | 0.6995 V (0.6995 to 0.6998) | ss_cold | schematic | `ota1_dc` |
-| clock_gap, project row | 3 to 8 ns | 3.30 ns (3.30 to 6.22) | ff_cold | schematic | `integrator1_settle` |
+| clock_gap, project row | 3 to 8 ns | 3.35 ns (3.35 to 5.45) | ff_cold | schematic | `integrator1_settle` |
 | sndr, sfdr (stretch), model_match | see the specification | not built | | | |
 | logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | see the specification | not built | | | |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
 parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt. Further figures that the
 benches print at every corner include the OTA1 input and output common mode in the running integrator
-(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 60 MHz) and the settling
-overshoot (0 to 3.9 %). The sign-off run also plants the fault `ota1_short_top_sources` (OTA1's top
+(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 49 MHz) and the settling
+overshoot (0 to 4.0 %). The sign-off run also plants the fault `ota1_short_top_sources` (OTA1's top
 sources drawn at the minimum length) in a copy of the project, and the ota1_gain row catches it.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
@@ -102,19 +102,18 @@ and fixes, are in `doc/failures.rst`.
 
 ## Benches and run times
 
-The longest benches, measured as the wall time of single-threaded runs during a full sign-off run on
-8 cores (so each had one core):
+The longest benches, measured as the wall time of single-threaded runs during the sign-off run of
+`.ci/run` on 8 cores (so each had one core):
 
 | Bench | Simulated | Core-minutes |
 |---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | 3.9 to 4.6 (4.4 at tt) |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | 4.2 to 4.3 at tt |
-| `integrator_start` | 25.6 us | 1.5 to 1.8 |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | 0.65 to 0.8 |
-| `integrator1_settle` | 8 cycles | 0.45 to 0.5 |
+| `modulator_dc`, 128 counted cycles | 137 cycles | 5.2 to 5.6 (5.4 at tt) |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | 5.1 to 5.2 at tt |
+| `integrator_start` | 25.6 us | 2.0 to 2.3 |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | 0.9 to 1.0 |
+| `integrator1_settle` | 8 cycles | 0.55 to 0.6 |
 
-A whole `signoff run` took 11.4 minutes of wall time and 76 core-minutes on 8 cores, the planted fault
-included. The whole of `.ci/run` in a clean clone took 12 minutes.
+The whole of `.ci/run` in a clean clone took 14 minutes on 8 cores, the planted fault included.
 
 ## Repository
 
