@@ -50,35 +50,35 @@ XCIN16 sum_n OUTN cap_cmim w=12.9u l=12.9u
 
 * INPUT AND TEST SWITCHES
 XSIPN bp P1I INP VSS sg13_hv_nmos w=3u l=0.45u $ about 1 kOhm with the PMOS, 1 ns with Cs1
-XSIPP bp P1IB INP AVDD sg13_hv_pmos w=6u l=0.4u
-XSINN bn P1I INN VSS sg13_hv_nmos w=3u l=0.45u
-XSINP bn P1IB INN AVDD sg13_hv_pmos w=6u l=0.4u
+XSIPP bp P1IB INP AVDD sg13_hv_pmos w=6u l=0.4u $ PMOS half, twice the NMOS width
+XSINN bn P1I INN VSS sg13_hv_nmos w=3u l=0.45u $ as the P side
+XSINP bn P1IB INN AVDD sg13_hv_pmos w=6u l=0.4u $ as the P side
 XSTPN bp P1T VCM VSS sg13_hv_nmos w=1u l=0.45u $ zero input only, small
-XSTPP bp P1TB VCM AVDD sg13_hv_pmos w=2u l=0.4u
-XSTNN bn P1T VCM VSS sg13_hv_nmos w=1u l=0.45u
-XSTNP bn P1TB VCM AVDD sg13_hv_pmos w=2u l=0.4u
+XSTPP bp P1TB VCM AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XSTNN bn P1T VCM VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XSTNP bn P1TB VCM AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 
 * REFERENCE SWITCHES
 XRPHN bp P2D VREFP VSS sg13_hv_nmos w=3u l=0.45u $ adds about 1 ns to the phase 2 time constant
-XRPHP bp P2DB VREFP AVDD sg13_hv_pmos w=6u l=0.4u
-XRPLN bp P2ND VREFN VSS sg13_hv_nmos w=3u l=0.45u
-XRPLP bp P2NDB VREFN AVDD sg13_hv_pmos w=6u l=0.4u
-XRNHN bn P2ND VREFP VSS sg13_hv_nmos w=3u l=0.45u
-XRNHP bn P2NDB VREFP AVDD sg13_hv_pmos w=6u l=0.4u
-XRNLN bn P2D VREFN VSS sg13_hv_nmos w=3u l=0.45u
-XRNLP bn P2DB VREFN AVDD sg13_hv_pmos w=6u l=0.4u
+XRPHP bp P2DB VREFP AVDD sg13_hv_pmos w=6u l=0.4u $ PMOS half, twice the NMOS width
+XRPLN bp P2ND VREFN VSS sg13_hv_nmos w=3u l=0.45u $ as XRPHN
+XRPLP bp P2NDB VREFN AVDD sg13_hv_pmos w=6u l=0.4u $ as XRPHP
+XRNHN bn P2ND VREFP VSS sg13_hv_nmos w=3u l=0.45u $ as the P side
+XRNHP bn P2NDB VREFP AVDD sg13_hv_pmos w=6u l=0.4u $ as the P side
+XRNLN bn P2D VREFN VSS sg13_hv_nmos w=3u l=0.45u $ as the P side
+XRNLP bn P2DB VREFN AVDD sg13_hv_pmos w=6u l=0.4u $ as the P side
 
 * TOP-PLATE SWITCHES
 XTPS tp P1E VCMI VSS sg13_hv_nmos w=4u l=0.45u $ NMOS alone, VCMI leaves 1.8 V of drive
-XTNS tn P1E VCMI VSS sg13_hv_nmos w=4u l=0.45u
+XTNS tn P1E VCMI VSS sg13_hv_nmos w=4u l=0.45u $ as the P side
 XTPI tp P2E sum_p VSS sg13_hv_nmos w=4u l=0.45u $ about 1 kOhm at ss_hot, inside the loop
-XTNI tn P2E sum_n VSS sg13_hv_nmos w=4u l=0.45u
+XTNI tn P2E sum_n VSS sg13_hv_nmos w=4u l=0.45u $ as the P side
 
 * RESET
 XRON OUTP RSTI OUTN VSS sg13_hv_nmos w=2u l=0.45u $ shorts X1, so Ci1 keeps only the common mode
-XROP OUTP RSTIB OUTN AVDD sg13_hv_pmos w=4u l=0.4u
-XRSP sum_p RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u
-XRSN sum_n RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u
+XROP OUTP RSTIB OUTN AVDD sg13_hv_pmos w=4u l=0.4u $ PMOS half, twice the NMOS width
+XRSP sum_p RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u $ holds the summing node at VCMI in reset, no speed needed
+XRSN sum_n RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u $ as the P side
 
 * COMMON-MODE FEEDBACK
 * Cm is refreshed to VCM - VBN in phase 2 and joins Cc in phase 1, where the load on X1 is lightest.
@@ -91,17 +91,17 @@ XCMP2 cma_p cmb_p cap_cmim w=12.9u l=12.9u
 XCMN1 cma_n cmb_n cap_cmim w=12.9u l=12.9u
 XCMN2 cma_n cmb_n cap_cmim w=12.9u l=12.9u
 XMAPN cma_p P2 VCM VSS sg13_hv_nmos w=1u l=0.45u $ common mode only, small
-XMAPP cma_p P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u
-XMANN cma_n P2 VCM VSS sg13_hv_nmos w=1u l=0.45u
-XMANP cma_n P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u
+XMAPP cma_p P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XMANN cma_n P2 VCM VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XMANP cma_n P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 XMBP cmb_p P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u $ small, its charge lands on Cm
-XMBN cmb_n P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u
-XMOPN cma_p P1 OUTP VSS sg13_hv_nmos w=1u l=0.45u
-XMOPP cma_p P1B OUTP AVDD sg13_hv_pmos w=2u l=0.4u
-XMONN cma_n P1 OUTN VSS sg13_hv_nmos w=1u l=0.45u
-XMONP cma_n P1B OUTN AVDD sg13_hv_pmos w=2u l=0.4u
+XMBN cmb_n P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u $ as the P side
+XMOPN cma_p P1 OUTP VSS sg13_hv_nmos w=1u l=0.45u $ common mode only, small
+XMOPP cma_p P1B OUTP AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XMONN cma_n P1 OUTN VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XMONP cma_n P1B OUTN AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 XMCP cmb_p P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u $ small, its charge on cmc shifts the output CM
-XMCN cmb_n P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u
+XMCN cmb_n P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u $ as the P side
 
 * WIRE LOADS
 * Estimates for the schematic, taken out once the cell is drawn.

@@ -21,39 +21,39 @@ XCIN2 sum_n OUTN cap_cmim w=12.9u l=12.9u
 
 * X1 SWITCHES
 XSIPN bp P1 INP VSS sg13_hv_nmos w=2u l=0.45u $ about 1.5 kOhm with the PMOS, 1 ns with Cs2
-XSIPP bp P1B INP AVDD sg13_hv_pmos w=4u l=0.4u
-XSINN bn P1 INN VSS sg13_hv_nmos w=2u l=0.45u
-XSINP bn P1B INN AVDD sg13_hv_pmos w=4u l=0.4u
-XSCPN bp P2 VCM VSS sg13_hv_nmos w=2u l=0.45u
-XSCPP bp P2B VCM AVDD sg13_hv_pmos w=4u l=0.4u
-XSCNN bn P2 VCM VSS sg13_hv_nmos w=2u l=0.45u
-XSCNP bn P2B VCM AVDD sg13_hv_pmos w=4u l=0.4u
+XSIPP bp P1B INP AVDD sg13_hv_pmos w=4u l=0.4u $ PMOS half, twice the NMOS width
+XSINN bn P1 INN VSS sg13_hv_nmos w=2u l=0.45u $ as the P side
+XSINP bn P1B INN AVDD sg13_hv_pmos w=4u l=0.4u $ as the P side
+XSCPN bp P2 VCM VSS sg13_hv_nmos w=2u l=0.45u $ Cs2 bottom plate to VCM, as the X1 switch
+XSCPP bp P2B VCM AVDD sg13_hv_pmos w=4u l=0.4u $ PMOS half, twice the NMOS width
+XSCNN bn P2 VCM VSS sg13_hv_nmos w=2u l=0.45u $ as the P side
+XSCNP bn P2B VCM AVDD sg13_hv_pmos w=4u l=0.4u $ as the P side
 
 * REFERENCE SWITCHES
 XDCPN dp P1 VCM VSS sg13_hv_nmos w=1u l=0.45u $ one unit only, small
-XDCPP dp P1B VCM AVDD sg13_hv_pmos w=2u l=0.4u
-XDCNN dn P1 VCM VSS sg13_hv_nmos w=1u l=0.45u
-XDCNP dn P1B VCM AVDD sg13_hv_pmos w=2u l=0.4u
-XRPHN dp P2D VREFP VSS sg13_hv_nmos w=1u l=0.45u
-XRPHP dp P2DB VREFP AVDD sg13_hv_pmos w=2u l=0.4u
-XRPLN dp P2ND VREFN VSS sg13_hv_nmos w=1u l=0.45u
-XRPLP dp P2NDB VREFN AVDD sg13_hv_pmos w=2u l=0.4u
-XRNHN dn P2ND VREFP VSS sg13_hv_nmos w=1u l=0.45u
-XRNHP dn P2NDB VREFP AVDD sg13_hv_pmos w=2u l=0.4u
-XRNLN dn P2D VREFN VSS sg13_hv_nmos w=1u l=0.45u
-XRNLP dn P2DB VREFN AVDD sg13_hv_pmos w=2u l=0.4u
+XDCPP dp P1B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XDCNN dn P1 VCM VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XDCNP dn P1B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
+XRPHN dp P2D VREFP VSS sg13_hv_nmos w=1u l=0.45u $ one unit of Cd2, small
+XRPHP dp P2DB VREFP AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XRPLN dp P2ND VREFN VSS sg13_hv_nmos w=1u l=0.45u $ as XRPHN
+XRPLP dp P2NDB VREFN AVDD sg13_hv_pmos w=2u l=0.4u $ as XRPHP
+XRNHN dn P2ND VREFP VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XRNHP dn P2NDB VREFP AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
+XRNLN dn P2D VREFN VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XRNLP dn P2DB VREFN AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 
 * TOP-PLATE SWITCHES
 XTPS tp P1E VCMI VSS sg13_hv_nmos w=3u l=0.45u $ NMOS alone, VCMI leaves 1.8 V of drive
-XTNS tn P1E VCMI VSS sg13_hv_nmos w=3u l=0.45u
-XTPI tp P2E sum_p VSS sg13_hv_nmos w=3u l=0.45u
-XTNI tn P2E sum_n VSS sg13_hv_nmos w=3u l=0.45u
+XTNS tn P1E VCMI VSS sg13_hv_nmos w=3u l=0.45u $ as the P side
+XTPI tp P2E sum_p VSS sg13_hv_nmos w=3u l=0.45u $ as XTPS
+XTNI tn P2E sum_n VSS sg13_hv_nmos w=3u l=0.45u $ as the P side
 
 * RESET
 XRON OUTP RSTI OUTN VSS sg13_hv_nmos w=2u l=0.45u $ shorts X2, so Ci2 keeps only the common mode
-XROP OUTP RSTIB OUTN AVDD sg13_hv_pmos w=4u l=0.4u
-XRSP sum_p RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u
-XRSN sum_n RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u
+XROP OUTP RSTIB OUTN AVDD sg13_hv_pmos w=4u l=0.4u $ PMOS half, twice the NMOS width
+XRSP sum_p RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u $ holds the summing node at VCMI in reset, no speed needed
+XRSN sum_n RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u $ as the P side
 
 * COMMON-MODE FEEDBACK
 * Cm is refreshed to VCM - VBN in phase 2 and joins Cc in phase 1.
@@ -66,17 +66,17 @@ XCMP2 cma_p cmb_p cap_cmim w=12.9u l=12.9u
 XCMN1 cma_n cmb_n cap_cmim w=12.9u l=12.9u
 XCMN2 cma_n cmb_n cap_cmim w=12.9u l=12.9u
 XMAPN cma_p P2 VCM VSS sg13_hv_nmos w=1u l=0.45u $ common mode only, small
-XMAPP cma_p P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u
-XMANN cma_n P2 VCM VSS sg13_hv_nmos w=1u l=0.45u
-XMANP cma_n P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u
+XMAPP cma_p P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XMANN cma_n P2 VCM VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XMANP cma_n P2B VCM AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 XMBP cmb_p P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u $ small, its charge lands on Cm
-XMBN cmb_n P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u
-XMOPN cma_p P1 OUTP VSS sg13_hv_nmos w=1u l=0.45u
-XMOPP cma_p P1B OUTP AVDD sg13_hv_pmos w=2u l=0.4u
-XMONN cma_n P1 OUTN VSS sg13_hv_nmos w=1u l=0.45u
-XMONP cma_n P1B OUTN AVDD sg13_hv_pmos w=2u l=0.4u
+XMBN cmb_n P2 VBN VSS sg13_hv_nmos w=0.5u l=0.45u $ as the P side
+XMOPN cma_p P1 OUTP VSS sg13_hv_nmos w=1u l=0.45u $ common mode only, small
+XMOPP cma_p P1B OUTP AVDD sg13_hv_pmos w=2u l=0.4u $ PMOS half, twice the NMOS width
+XMONN cma_n P1 OUTN VSS sg13_hv_nmos w=1u l=0.45u $ as the P side
+XMONP cma_n P1B OUTN AVDD sg13_hv_pmos w=2u l=0.4u $ as the P side
 XMCP cmb_p P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u $ small, its charge on cmc shifts the output CM
-XMCN cmb_n P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u
+XMCN cmb_n P1 cmc VSS sg13_hv_nmos w=0.5u l=0.45u $ as the P side
 
 * WIRE LOADS
 * Estimates for the schematic.
