@@ -8,67 +8,13 @@ RVREFP vrefp_source vrefp 100
 VVREFN vrefn_source 0 1.0
 RVREFN vrefn_source vrefn 100
 
-* ONE SIDE OF INTEGRATOR 1 AND ITS NEXT STAGE
-* The integrator's own switches, capacitors and wire estimates, with each switch held on or off
-* by its gate port, so one subcircuit gives both phases.
-.subckt loop1_side out sum vcmi inp vref_a vref_b vcm vbn cmc partner avdd
-+ top_vcmi top_sum sample sampleb ref_a ref_ab ref_b ref_bb cm_out cm_outb cm_ref cm_refb next nextb
-XCI1 sum out cap_cmim w=12.9u l=12.9u
-XCI2 sum out cap_cmim w=12.9u l=12.9u
-XCI3 sum out cap_cmim w=12.9u l=12.9u
-XCI4 sum out cap_cmim w=12.9u l=12.9u
-XCI5 sum out cap_cmim w=12.9u l=12.9u
-XCI6 sum out cap_cmim w=12.9u l=12.9u
-XCI7 sum out cap_cmim w=12.9u l=12.9u
-XCI8 sum out cap_cmim w=12.9u l=12.9u
-XCI9 sum out cap_cmim w=12.9u l=12.9u
-XCI10 sum out cap_cmim w=12.9u l=12.9u
-XCI11 sum out cap_cmim w=12.9u l=12.9u
-XCI12 sum out cap_cmim w=12.9u l=12.9u
-XCI13 sum out cap_cmim w=12.9u l=12.9u
-XCI14 sum out cap_cmim w=12.9u l=12.9u
-XCI15 sum out cap_cmim w=12.9u l=12.9u
-XCI16 sum out cap_cmim w=12.9u l=12.9u
-XCS1 tp bp cap_cmim w=12.9u l=12.9u
-XCS2 tp bp cap_cmim w=12.9u l=12.9u
-XCS3 tp bp cap_cmim w=12.9u l=12.9u
-XCS4 tp bp cap_cmim w=12.9u l=12.9u
-XTS tp top_vcmi vcmi 0 sg13_hv_nmos w=4u l=0.45u
-XTI tp top_sum sum 0 sg13_hv_nmos w=4u l=0.45u
-XSIN bp sample inp 0 sg13_hv_nmos w=3u l=0.45u
-XSIP bp sampleb inp avdd sg13_hv_pmos w=6u l=0.4u
-XRAN bp ref_a vref_a 0 sg13_hv_nmos w=3u l=0.45u
-XRAP bp ref_ab vref_a avdd sg13_hv_pmos w=6u l=0.4u
-XRBN bp ref_b vref_b 0 sg13_hv_nmos w=3u l=0.45u
-XRBP bp ref_bb vref_b avdd sg13_hv_pmos w=6u l=0.4u
-XSTN bp 0 vcm 0 sg13_hv_nmos w=1u l=0.45u
-XSTP bp avdd vcm avdd sg13_hv_pmos w=2u l=0.4u
-XRON out 0 partner 0 sg13_hv_nmos w=2u l=0.45u
-XROP out avdd partner avdd sg13_hv_pmos w=4u l=0.4u
-XRS sum 0 vcmi 0 sg13_hv_nmos w=2u l=0.45u
-XCC1 out cmc cap_cmim w=12.9u l=12.9u
-XCC2 out cmc cap_cmim w=12.9u l=12.9u
-XCM1 cma cmb cap_cmim w=12.9u l=12.9u
-XCM2 cma cmb cap_cmim w=12.9u l=12.9u
-XMAN cma cm_ref vcm 0 sg13_hv_nmos w=1u l=0.45u
-XMAP cma cm_refb vcm avdd sg13_hv_pmos w=2u l=0.4u
-XMB cmb cm_ref vbn 0 sg13_hv_nmos w=0.5u l=0.45u
-XMON cma cm_out out 0 sg13_hv_nmos w=1u l=0.45u
-XMOP cma cm_outb out avdd sg13_hv_pmos w=2u l=0.4u
-XMC cmb cm_out cmc 0 sg13_hv_nmos w=0.5u l=0.45u
-XN1 ntop nbot cap_cmim w=12.9u l=12.9u
-XN2 ntop nbot cap_cmim w=12.9u l=12.9u
-XNIN nbot next out 0 sg13_hv_nmos w=2u l=0.45u
-XNIP nbot nextb out avdd sg13_hv_pmos w=4u l=0.4u
-XNCN nbot nextb vcm 0 sg13_hv_nmos w=2u l=0.45u
-XNCP nbot next vcm avdd sg13_hv_pmos w=4u l=0.4u
-XNT ntop avdd vcmi 0 sg13_hv_nmos w=3u l=0.45u
-XWO out 0 cparasitic c=50f
-XWS sum 0 cparasitic c=15f
-XWB bp 0 cparasitic c=20f
-XWT tp 0 cparasitic c=10f
-XWN nbot 0 cparasitic c=15f
-.ends loop1_side
+* PHASE NETWORKS
+* Each network is the cell's own integrator1_network with every switch gate held at its phase's level,
+* and integrator 2's network as the next stage at the same phase: sampling X1 in phase 1, integrating
+* in phase 2. Integrator 2's own side is held at its running levels (outputs at VCM, summing nodes at
+* VCMI, CMFB node at VBN); in both phases it meets X1 only through Cs2 and its switches.
+* Gate order: P1 P1B P1E P1EB P1I P1IB P1T P1TB P2 P2B P2E P2EB P2D P2DB P2ND P2NDB RSTI RSTIB.
+* Phase 1 holds with Ci1 and samples a zero input; phase 2 integrates with D high (VREFP on the P side).
 
 * DC FIXTURES
 * Each open above 1 Hz (1e12 H): the summing nodes follow the outputs less (VCM - VCMI), so the OTA sits at
@@ -86,7 +32,7 @@ LCM hold cmc 1e12
 * PHASE 1
 * Each network has its own bias block, so the two operating points are solved apart.
 XB1 avdd 0 iref1 vbp1 vbpc1 vbnc1 vbn1 vcmi1 bias
-IIREF1 avdd iref1 10u
+IIREF1 avdd iref1 10u $ the 10 uA into IREF of the port table
 * HOLDING WITH CI1, DRIVING CS2 AND THE CMFB CAPACITORS
 XA1 avdd 0 sumn1 sump1 ap1 an1 cmc1 vbp1 vbpc1 vbnc1 ota1
 VDP1 xp1 ap1 0
@@ -97,15 +43,17 @@ VDN1 xn1 an1 0
 VIN1 yn1 xn1 0 AC 1 180
 IIN1 0 xn1 0 AC 0 180
 VRN1 yn1 nn1 0
-XP1 np1 sump1 vcmi1 vcm vrefp vrefn vcm vbn1 cmc1 nn1 avdd
-+ avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd avdd 0 loop1_side
-XN1 nn1 sumn1 vcmi1 vcm vrefn vrefp vcm vbn1 cmc1 np1 avdd
-+ avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd avdd 0 loop1_side
+XW1 avdd 0 vcm vcm vcm vrefp vrefn vcmi1 vbn1
++ avdd 0 avdd 0 avdd 0 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd np1 nn1 sump1 sumn1 cmc1 integrator1_network
+XL1 avdd 0 np1 nn1 vcm vrefp vrefn vcmi1 vbn1
++ avdd 0 avdd 0 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd vcm vcm vcmi1 vcmi1 vbn1 integrator2_network
+XWX1P1 np1 0 cparasitic c=20f $ estimate: X1 to integrator 2, as in the top level
+XWX1N1 nn1 0 cparasitic c=20f $ estimate, as XWX1P1
 XF1 np1 nn1 sump1 sumn1 cmc1 vcm vcmi1 vbn1 loop1_fixture
 
 * PHASE 2
 XB2 avdd 0 iref2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 bias
-IIREF2 avdd iref2 10u
+IIREF2 avdd iref2 10u $ the 10 uA into IREF of the port table
 * INTEGRATING, CS1 ON THE SUMMING NODE AND THE REFERENCE FOR D HIGH
 XA2 avdd 0 sumn2 sump2 ap2 an2 cmc2 vbp2 vbpc2 vbnc2 ota1
 VDP2 xp2 ap2 0
@@ -116,10 +64,12 @@ VDN2 xn2 an2 0
 VIN2 yn2 xn2 0 AC 1 180
 IIN2 0 xn2 0 AC 0 180
 VRN2 yn2 nn2 0
-XP2 np2 sump2 vcmi2 vcm vrefp vrefn vcm vbn2 cmc2 nn2 avdd
-+ 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop1_side
-XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
-+ 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop1_side
+XW2 avdd 0 vcm vcm vcm vrefp vrefn vcmi2 vbn2
++ 0 avdd 0 avdd 0 avdd 0 avdd avdd 0 avdd 0 avdd 0 0 avdd 0 avdd np2 nn2 sump2 sumn2 cmc2 integrator1_network
+XL2 avdd 0 np2 nn2 vcm vrefp vrefn vcmi2 vbn2
++ 0 avdd 0 avdd avdd 0 avdd 0 avdd 0 0 avdd 0 avdd vcm vcm vcmi2 vcmi2 vbn2 integrator2_network
+XWX1P2 np2 0 cparasitic c=20f $ estimate: X1 to integrator 2, as in the top level
+XWX1N2 nn2 0 cparasitic c=20f $ estimate, as XWX1P2
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop1_fixture
 
 * OPERATING POINT

@@ -8,46 +8,11 @@ RVREFP vrefp_source vrefp 100
 VVREFN vrefn_source 0 1.0
 RVREFN vrefn_source vrefn 100
 
-* ONE SIDE OF INTEGRATOR 2
-* The integrator's own switches, capacitors and wire estimates, with each switch held on or off
-* by its gate port, so one subcircuit gives both phases.
-.subckt loop2_side out sum vcmi x1 vref_a vref_b vcm vbn cmc partner avdd
-+ top_vcmi top_sum sample sampleb ref_a ref_ab ref_b ref_bb cm_out cm_outb cm_ref cm_refb
-XCI1 sum out cap_cmim w=12.9u l=12.9u
-XCI2 sum out cap_cmim w=12.9u l=12.9u
-XCS1 tp bp cap_cmim w=12.9u l=12.9u
-XCS2 tp bp cap_cmim w=12.9u l=12.9u
-XCD tp dp cap_cmim w=12.9u l=12.9u
-XTS tp top_vcmi vcmi 0 sg13_hv_nmos w=3u l=0.45u
-XTI tp top_sum sum 0 sg13_hv_nmos w=3u l=0.45u
-XSIN bp sample x1 0 sg13_hv_nmos w=2u l=0.45u
-XSIP bp sampleb x1 avdd sg13_hv_pmos w=4u l=0.4u
-XSCN bp sampleb vcm 0 sg13_hv_nmos w=2u l=0.45u
-XSCP bp sample vcm avdd sg13_hv_pmos w=4u l=0.4u
-XDCN dp sample vcm 0 sg13_hv_nmos w=1u l=0.45u
-XDCP dp sampleb vcm avdd sg13_hv_pmos w=2u l=0.4u
-XRAN dp ref_a vref_a 0 sg13_hv_nmos w=1u l=0.45u
-XRAP dp ref_ab vref_a avdd sg13_hv_pmos w=2u l=0.4u
-XRBN dp ref_b vref_b 0 sg13_hv_nmos w=1u l=0.45u
-XRBP dp ref_bb vref_b avdd sg13_hv_pmos w=2u l=0.4u
-XRON out 0 partner 0 sg13_hv_nmos w=2u l=0.45u
-XROP out avdd partner avdd sg13_hv_pmos w=4u l=0.4u
-XRS sum 0 vcmi 0 sg13_hv_nmos w=2u l=0.45u
-XCC1 out cmc cap_cmim w=12.9u l=12.9u
-XCC2 out cmc cap_cmim w=12.9u l=12.9u
-XCM1 cma cmb cap_cmim w=12.9u l=12.9u
-XCM2 cma cmb cap_cmim w=12.9u l=12.9u
-XMAN cma cm_ref vcm 0 sg13_hv_nmos w=1u l=0.45u
-XMAP cma cm_refb vcm avdd sg13_hv_pmos w=2u l=0.4u
-XMB cmb cm_ref vbn 0 sg13_hv_nmos w=0.5u l=0.45u
-XMON cma cm_out out 0 sg13_hv_nmos w=1u l=0.45u
-XMOP cma cm_outb out avdd sg13_hv_pmos w=2u l=0.4u
-XMC cmb cm_out cmc 0 sg13_hv_nmos w=0.5u l=0.45u
-XWO out 0 cparasitic c=45f
-XWS sum 0 cparasitic c=10f
-XWB bp 0 cparasitic c=15f
-XWT tp 0 cparasitic c=10f
-.ends loop2_side
+* PHASE NETWORKS
+* Each network is the cell's own integrator2_network with every switch gate held at its phase's level,
+* its X1 input at VCM, and the comparator as the next stage.
+* Gate order: P1 P1B P1E P1EB P2 P2B P2E P2EB P2D P2DB P2ND P2NDB RSTI RSTIB.
+* Phase 1 holds with Ci2 and samples a zero X1; phase 2 integrates with D high (VREFP on the P side).
 
 * DC FIXTURES
 * Each open above 1 Hz (1e12 H): the summing nodes follow the outputs less (VCM - VCMI), so the OTA sits at
@@ -65,7 +30,7 @@ LCM hold cmc 1e12
 * PHASE 1
 * Each network has its own bias block, so the two operating points are solved apart.
 XB1 avdd 0 iref1 vbp1 vbpc1 vbnc1 vbn1 vcmi1 bias
-IIREF1 avdd iref1 10u
+IIREF1 avdd iref1 10u $ the 10 uA into IREF of the port table
 * HOLDING WITH CI2 INTO THE COMPARATOR AND THE CMFB CAPACITORS
 * The comparator is held in its precharge state with RSTL high in both networks, because an
 * operating point cannot resolve its latches.
@@ -78,16 +43,16 @@ VDN1 xn1 an1 0
 VIN1 yn1 xn1 0 AC 1 180
 IIN1 0 xn1 0 AC 0 180
 VRN1 yn1 nn1 0
-XP1 np1 sump1 vcmi1 vcm vrefp vrefn vcm vbn1 cmc1 nn1 avdd
-+ avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop2_side
-XN1 nn1 sumn1 vcmi1 vcm vrefn vrefp vcm vbn1 cmc1 np1 avdd
-+ avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0 avdd loop2_side
+XW1 avdd 0 vcm vcm vcm vrefp vrefn vcmi1 vbn1
++ avdd 0 avdd 0 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd np1 nn1 sump1 sumn1 cmc1 integrator2_network
+XWX2P1 np1 0 cparasitic c=15f $ estimate: X2 to the comparator, as in the top level
+XWX2N1 nn1 0 cparasitic c=15f $ estimate, as XWX2P1
 XQ1 avdd 0 np1 nn1 0 avdd d1 db1 comparator
 XF1 np1 nn1 sump1 sumn1 cmc1 vcm vcmi1 vbn1 loop2_fixture
 
 * PHASE 2
 XB2 avdd 0 iref2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 bias
-IIREF2 avdd iref2 10u
+IIREF2 avdd iref2 10u $ the 10 uA into IREF of the port table
 * INTEGRATING, CS2 AND CD2 ON THE SUMMING NODE AND THE REFERENCE FOR D HIGH
 XA2 avdd 0 sumn2 sump2 ap2 an2 cmc2 vbp2 vbpc2 vbnc2 ota2
 VDP2 xp2 ap2 0
@@ -98,10 +63,10 @@ VDN2 xn2 an2 0
 VIN2 yn2 xn2 0 AC 1 180
 IIN2 0 xn2 0 AC 0 180
 VRN2 yn2 nn2 0
-XP2 np2 sump2 vcmi2 vcm vrefp vrefn vcm vbn2 cmc2 nn2 avdd
-+ 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 loop2_side
-XN2 nn2 sumn2 vcmi2 vcm vrefn vrefp vcm vbn2 cmc2 np2 avdd
-+ 0 avdd 0 avdd avdd 0 0 avdd 0 avdd avdd 0 loop2_side
+XW2 avdd 0 vcm vcm vcm vrefp vrefn vcmi2 vbn2
++ 0 avdd 0 avdd avdd 0 avdd 0 avdd 0 0 avdd 0 avdd np2 nn2 sump2 sumn2 cmc2 integrator2_network
+XWX2P2 np2 0 cparasitic c=15f $ estimate: X2 to the comparator, as in the top level
+XWX2N2 nn2 0 cparasitic c=15f $ estimate, as XWX2P2
 XQ2 avdd 0 np2 nn2 0 avdd d2 db2 comparator
 XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop2_fixture
 

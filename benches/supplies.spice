@@ -12,7 +12,7 @@ VVREFP vrefp_source 0 PWL(0 0 {ramp} 2.0)
 RVREFP vrefp_source vrefp 100
 VVREFN vrefn_source 0 PWL(0 0 {ramp} 1.0)
 RVREFN vrefn_source vrefn 100
-IIREF avdd iref PWL(0 0 {ramp} 10u)
+IIREF avdd iref PWL(0 0 {ramp} 10u) $ the 10 uA into IREF of the port table, ramped with AVDD
 
 * CLOCK
 * 2.048 MHz with 2 ns edges through 100 Ohm, scaled to AVDD; phase 1 follows the high half.

@@ -53,9 +53,10 @@ project that covers each case.
      - The extracted phase-margin row would miss the top-plate switch, plate parasitics and wiring
        inside the loop.
      - moderate
-     - The loop benches build the integrator's networks from kit switches and capacitors at the
-       integrator's sizes, with its wire estimates. The drawn integrator's loop is shown in the time
-       domain by settling and overshoot.
+     - The loop benches instantiate the integrator's own network subcircuit (kit switches and
+       capacitors, SC CMFB and wire estimates) with its switch gates held at each phase's level, so
+       any change to the cell reaches them. The drawn integrator's loop is shown in the time domain
+       by settling and overshoot.
      - ``integrator1_settle`` prints ``overshoot_pct`` beside ``settle_ns``.
    * - R6
      - Phases of 234 ns imply 10 ns gaps against the 3 to 8 ns planned.

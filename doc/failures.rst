@@ -123,3 +123,26 @@ The redrawn clock generator needed these fixes before it met its timing at every
   which arrives after the latch is written. It now takes the sampled node.
 - At ss_hot the phase was 235.8 ns wide and the lead 4.08 ns, so the gap and lead resistors were
   retuned.
+
+Input level of the transfer bench
+---------------------------------
+``modulator_transfer`` first took the input level for its ideal count as the mean of the input
+sources over the whole run. The sources ramp up with AVDD in the first microsecond, so the mean of a
+-0.6 V input was -0.5955 V, for which the exact loop equations give 27 ones instead of 26: a correct
+modulator would have been charged one count of error. The level and the TEST state are now read at
+the start of the counted window, and ``tests/test_post.py`` checks the count at -0.6 V with sources
+that ramp.
+
+Copies of the integrator networks in the loop benches
+-----------------------------------------------------
+The first loop benches held their own copies of each integrator's switches, capacitors and CMFB, one
+side at a time, so a change to a cell would not have reached its phase-margin row. Each integrator is
+now its OTA and a network subcircuit (``integrator1_network``, ``integrator2_network``) that shares one
+SC CMFB subcircuit (``sc_cmfb``), and the loop benches instantiate the same networks with their
+switch gates held at each phase's level, with integrator 2's network as the next stage of
+integrator 1. At tt the phase margins moved by less than 0.03 degrees against the copies
+(``integrator1_loop`` and ``integrator2_loop`` run by ``signoff sim`` at tt), and
+``integrator1_settle`` gave the same figures to the last printed digit, as the flattened circuit is
+unchanged, and ``modulator_dc`` at tt still counts 96 ones at 0.888 mW. Where one deck uses both
+networks, the cell file that sign-off assembles holds ``sc_cmfb`` twice, and ngspice warns that it
+ignores the second, identical definition.
