@@ -2,8 +2,9 @@
 + P1 P1B P1E P1EB P2 P2B P2E P2EB P2D P2DB P2ND P2NDB RSTI RSTIB OUTP OUTN sum_p sum_n cmc
 
 * The switches and capacitors of integrator 2 around its OTA (Cs2 = 2 units and Cd2 = 1 unit on
-* shared top plates, Ci2 = 2 units), with the SC CMFB and the wire estimates. The OTA connects at OUTP, OUTN, sum_p, sum_n and cmc, so the
-* loop bench breaks the loop between them with this same subcircuit.
+* shared top plates, Ci2 = 2 units), with the SC CMFB and the wire estimates. The OTA connects at
+* OUTP, OUTN, sum_p, sum_n and cmc, so the loop bench breaks the loop between them with this same
+* subcircuit.
 
 * SAMPLING CAPACITORS
 * Cs2 and Cd2 share their top plates and top-plate switches.

@@ -103,8 +103,18 @@ transistors and the DAC driver 22. The clock generator was redrawn with 58 trans
 with the gap and lead resistors in their PMOS branches, complements from the next inverter, and two
 windowed latches for the reset), the DAC driver with 12, and OTA2's input pair and sinks became
 single fingered devices, since its offset is divided by the gain of integrator 1. With trapezoidal
-integration the 128-cycle run took 4.4 core-minutes at tt, and 5.4 in the last CI run, after the
-clock generator's capacitors became 250 fF units.
+integration the 128-cycle run took 4.4 core-minutes at tt, and 5.4 in a CI run after the clock
+generator's capacitors became 250 fF units.
+
+On the host of a later session the same ``modulator_dc`` deck at tt took 6.6 to 6.8 core-minutes
+(ngspice's user CPU time under ``/usr/bin/time``: 396 s, and 411 s for the netlist before the
+integrators were split into OTA and network), over the 6 core-minute target: the host was slower,
+the circuit had not changed. Of the 69,500 time points, about 80 % fall within a few ns of the two
+clock edges of each cycle, at a median step of 62 ps, and 11,200 sit at the 5 ns largest step.
+Single runs of the deck at tt gave: KLU 377 s; looser ``vntol`` and ``abstol`` 406 s, no gain; KLU
+with a 10 ns largest step 344 s; KLU with ``trtol=14`` 289 s. All four counted 96 ones. KLU with
+the 10 ns step moved the power by 0.0004 % and was taken for both 128-cycle benches; the larger
+``trtol`` moved it by 0.014 % and was left out, as it loosens the truncation error control.
 
 Lean clock generator
 --------------------

@@ -24,15 +24,16 @@ repeated instances a device, so that the offset of the channel is designed in ra
 
 Every figure below is from a schematic simulation in ngspice with the PDK's models, estimated wire
 loads and the PDK's computed junction areas. All come from the `signoff run signoff/modulator.toml` that
-`.ci/run` made in a clean clone of this repository, which ended SIGNOFF OPEN. After a run, the values
+`.ci/run` made in a clean clone of this repository at commit c27370b, which ended SIGNOFF OPEN; the
+commits after it change documents and comments only. After a run, the values
 of every corner are in `build/signoff/modulator/spec/values.csv`. No block is drawn yet, so no figure
 is extracted, and the model does not exist yet.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
 | ota1_gain, OTA1 DC gain over plus and minus 0.7 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.9) | ss_hot | schematic | `ota1_dc` |
-| integrator1_pm, worse of the two phases | at least 55 deg | 85.4 deg (85.4 to 94.2) | ff_cold | schematic | `integrator1_loop` |
-| integrator2_pm, worse of the two phases | at least 55 deg | 88.2 deg (88.2 to 92.6) | ff_cold | schematic | `integrator2_loop` |
+| integrator1_pm, worse of the two phases | at least 55 deg | 85.4 deg (85.4 to 94.1) | ff_cold | schematic | `integrator1_loop` |
+| integrator2_pm, worse of the two phases | at least 55 deg | 88.1 deg (88.1 to 92.6) | ff_cold | schematic | `integrator2_loop` |
 | cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.4 mV (8.2 to 16.4) | ff_cold | schematic | `integrator_start` |
 | integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 90.9 ns (66.5 to 90.9) | ss_hot | schematic | `integrator1_settle` |
 | ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.74 mV | tt | schematic | `ota1_dc` |
