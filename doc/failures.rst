@@ -103,8 +103,8 @@ transistors and the DAC driver 22. The clock generator was redrawn with 58 trans
 with the gap and lead resistors in their PMOS branches, complements from the next inverter, and two
 windowed latches for the reset), the DAC driver with 12, and OTA2's input pair and sinks became
 single fingered devices, since its offset is divided by the gain of integrator 1. With trapezoidal
-integration the 128-cycle run took 4.4 core-minutes at tt, and 5.4 in a CI run after the clock
-generator's capacitors became 250 fF units.
+integration the 128-cycle run took 4.4 minutes at tt, and 5.4 minutes of wall time in a CI run
+after the clock generator's capacitors became 250 fF units.
 
 On the host of a later session the same ``modulator_dc`` deck at tt took 6.6 to 6.8 core-minutes
 (ngspice's user CPU time under ``/usr/bin/time``: 396 s, and 411 s for the netlist before the

@@ -24,8 +24,8 @@ repeated instances a device, so that the offset of the channel is designed in ra
 
 Every figure below is from a schematic simulation in ngspice with the PDK's models, estimated wire
 loads and the PDK's computed junction areas. All come from the `signoff run signoff/modulator.toml` that
-`.ci/run` made in a clean clone of this repository at commit c27370b, which ended SIGNOFF OPEN; the
-commits after it change documents and comments only. After a run, the values
+`.ci/run` made in a clean clone of this repository at commit 2be7629, which ended SIGNOFF OPEN; the
+commits after it change documents only. After a run, the values
 of every corner are in `build/signoff/modulator/spec/values.csv`. No block is drawn yet, so no figure
 is extracted, and the model does not exist yet.
 
@@ -103,18 +103,21 @@ and fixes, are in `doc/failures.rst`.
 
 ## Benches and run times
 
-The longest benches, measured as the wall time of single-threaded runs during the sign-off run of
-`.ci/run` on 8 cores (so each had one core):
+Core-minutes are ngspice's user CPU time under `/usr/bin/time` for a single run of the tt deck that
+sign-off writes, with the options the bench now holds. The wall times are those of the sign-off run named above, which ran up to eight
+single-threaded ngspice jobs at once on eight shared cores, so they overstate the core time.
 
-| Bench | Simulated | Core-minutes |
-|---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | 5.2 to 5.6 (5.4 at tt) |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | 5.1 to 5.2 at tt |
-| `integrator_start` | 25.6 us | 2.0 to 2.3 |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | 0.9 to 1.0 |
-| `integrator1_settle` | 8 cycles | 0.55 to 0.6 |
+| Bench | Simulated | Core-minutes at tt | Wall minutes in the sign-off run |
+|---|---|---|---|
+| `modulator_dc`, 128 counted cycles | 137 cycles | 5.7 | 6.4 to 7.3 (6.7 at tt) |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 6.7 to 7.1 at tt |
+| `integrator_start` | 25.6 us | not timed alone | 2.9 to 3.0 |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 1.1 to 1.3 |
+| `integrator1_settle` | 8 cycles | not timed alone | 0.7 to 0.8 |
 
-The whole of `.ci/run` in a clean clone took 14 minutes on 8 cores, the planted fault included.
+The 128-cycle figure depends on the host: before the 128-cycle benches took KLU and a 10 ns largest
+step, the deck ran in 5.4 minutes of wall time in a sign-off run on an earlier host, and took 6.6
+core-minutes on this one (see the design failure notes). The whole of `.ci/run` in a clean clone took 19 minutes, the planted fault included.
 
 ## Repository
 
