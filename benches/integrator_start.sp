@@ -1,5 +1,6 @@
 Integrator common-mode start-up with AVDD ramping from 0 V, clock running
 .include ../cells/modulator.spice
+.include ../cells/integrator1.spice
 .include supplies.spice
 
 * A slow ramp of 5 us, against 1 us in the other benches.

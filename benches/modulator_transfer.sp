@@ -1,5 +1,6 @@
 Modulator ones-count error at a DC input and with TEST asserted, from reset
 .include ../cells/modulator.spice
+.include ../cells/integrator1.spice
 .include supplies.spice
 .param vin=-0.6 test=0
 

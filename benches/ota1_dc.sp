@@ -1,13 +1,15 @@
 OTA1 gain and offset in the running integrator, X1 stepped across plus and minus 0.7 V
+.include ../cells/integrator1.spice
 .include supplies.spice
 
 * INPUT
-* D is held low, so X1 moves by (U + 1)/4 a cycle: U = -1.56 V walks X1 to -0.7 V in five cycles,
-* then U = -0.44 V walks it to +0.7 V in ten. U changes inside the phase 2 of the fifth cycle.
+* D is held low, so X1 moves by (U + 1)/4 a cycle: U = -1.576 V walks X1 to -0.72 V in five cycles,
+* then U = -0.424 V walks it to +0.72 V in ten. U changes inside the phase 2 of the fifth cycle. The
+* walk ends 30 mV beyond the 0.69 V peak so that a capacitor ratio a percent low still reaches it.
 .param change={11.75*period}
-VINP inp_source 0 PWL(0 0 {ramp} 0.72 {change} 0.72 {change+2n} 1.28)
+VINP inp_source 0 PWL(0 0 {ramp} 0.712 {change} 0.712 {change+2n} 1.288)
 RINP inp_source inp 100
-VINN inn_source 0 PWL(0 0 {ramp} 2.28 {change} 2.28 {change+2n} 1.72)
+VINN inn_source 0 PWL(0 0 {ramp} 2.288 {change} 2.288 {change+2n} 1.712)
 RINN inn_source inn 100
 VRSTU rst_unit 0 PWL(0 1 {6.75*period} 1 {6.75*period+2n} 0)
 BRST rst_source 0 V=v(rst_unit)*v(avdd)

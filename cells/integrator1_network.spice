@@ -2,8 +2,9 @@
 + P1 P1B P1E P1EB P1I P1IB P1T P1TB P2 P2B P2E P2EB P2D P2DB P2ND P2NDB RSTI RSTIB OUTP OUTN sum_p sum_n cmc
 
 * The switches and capacitors of integrator 1 around its OTA (Cs1 = 4 units, Ci1 = 16 units), with the
-* SC CMFB and the wire estimates. The OTA connects at OUTP, OUTN, sum_p, sum_n and cmc, so the
-* loop bench breaks the loop between them with this same subcircuit.
+* SC CMFB. The cell is drawn, so it carries no wire estimates and is simulated from its extraction. The
+* OTA connects at OUTP, OUTN, sum_p, sum_n and cmc, so the loop bench breaks the loop between them with
+* this same subcircuit.
 
 * SAMPLING CAPACITORS CS1
 XCSP1 tp bp cap_cmim w=12.9u l=12.9u $ Cs1 = 1 pF, Cs1/Ci1 = 0.25 halves the swing of X1
@@ -84,17 +85,5 @@ XRSN sum_n RSTI VCMI VSS sg13_hv_nmos w=2u l=0.45u $ as the P side
 * COMMON-MODE FEEDBACK
 * The shared SC CMFB, with its cmc node on the sink gates of OTA1.
 XCM AVDD VSS OUTP OUTN VCM VBN cmc P1 P1B P2 P2B sc_cmfb
-
-* WIRE LOADS
-* Estimates for the schematic, taken out once the cell is drawn.
-XWOP OUTP VSS cparasitic c=30f $ estimate: output to the next stage and the CMFB
-XWON OUTN VSS cparasitic c=30f $ estimate, as XWOP
-XWSP sum_p VSS cparasitic c=15f $ estimate: summing node
-XWSN sum_n VSS cparasitic c=15f $ estimate, as XWSP
-XWBP bp VSS cparasitic c=20f $ estimate: bottom plates of Cs1 and four switches
-XWBN bn VSS cparasitic c=20f $ estimate, as XWBP
-XWTP tp VSS cparasitic c=10f $ estimate: top plates of Cs1
-XWTN tn VSS cparasitic c=10f $ estimate, as XWTP
-XWC cmc VSS cparasitic c=10f $ estimate: CMFB node
 
 .ends integrator1_network
