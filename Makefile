@@ -1,7 +1,9 @@
 CONFIG := signoff/modulator.toml
+DRAWN := signoff/integrator1.toml
 PYTHON := python3
+GDS := build/gds/ota1.gds build/gds/integrator1_network.gds build/gds/integrator1.gds
 
-.PHONY: sim test unit signoff pending
+.PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -9,11 +11,51 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+layout:
+	$(PYTHON) layout/integrator1.py
+
+# The leaves of integrator 1 as Magic extracts them, with the fingers of each schematic device joined
+# into one device: sign-off simulates these netlists in the modulator's benches.
+extracted: layout
+	signoff extract layout/leaves.toml ota1 integrator1_network
+	$(PYTHON) layout/merge_fingers.py ota1 build/extracted/ota1.spice build/merged/ota1.spice cells/ota1.spice
+	$(PYTHON) layout/merge_fingers.py integrator1_network build/extracted/integrator1_network.spice \
+		build/merged/integrator1_network.spice cells/integrator1_network.spice
+
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
+plot: layout
+	$(PYTHON) layout/plot.py build/gds/integrator1.gds doc/integrator1_layout.png
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: pending
+signoff: pending extracted
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit rules signoff
+
+# SWEEPS OUTSIDE CI
+# Runs on at most four cores, each target in its own folder under build/sweeps. The crossings and the
+# reset sweep simulate the drawn leaves of integrator 1 extracted, the offset spreads the schematics.
+SWEEPS := benches/sweeps.toml
+CROSSINGS := ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs
+SWEEP := signoff sim $(SWEEPS) -j 4
+RST_EDGES_TT := 6.0246,6.25,6.5041,6.5143,6.5246,6.75,6.9918,6.9959,6.9980,7.0,7.0020,7.0041,7.0061,7.0082,7.0123,7.0246
+RST_EDGES_CORNERS := 6.5041,6.5246,6.9980,7.0020,7.0082,7.0246
+
+crossings: extracted
+	$(SWEEP) ota1_dc integrator1_loop integrator2_loop integrator_start integrator1_settle comparator_decide modulator_dc \
+		--corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
+	$(SWEEP) comparator_decide --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/comparator_corners
+
+offset_sweep:
+	$(SWEEP) --schematic ota1_offset --corner tt --out build/sweeps/ota1_offset
+	$(SWEEP) --schematic comparator_offset --corner tt --out build/sweeps/comparator_offset
+
+reset_sweep: extracted
+	$(SWEEP) reset_sweep --corner tt --at rst_edge=$(RST_EDGES_TT) --out build/sweeps/reset_tt
+	$(SWEEP) reset_sweep --corner ss_cold,ff_cold --at rst_edge=$(RST_EDGES_CORNERS) --out build/sweeps/reset_corners

@@ -98,13 +98,7 @@ def bit_count(time, clock, reset, dout, clock_level, dout_high, cycles):
     """Ones in the counted window, each bit sampled at its cycle's falling clock edge.
     Returns (ones, window start, window end)."""
     starts, ends = counted_cycles(time, clock, reset, clock_level, cycles)
-    falls = crossings(time, clock, clock_level, -1)
-    at = []
-    for start, end in zip(starts, ends):
-        inside = falls[(falls > start) & (falls < end)]
-        if not inside.size:
-            raise MeasureError(f"the clock does not fall in the cycle from {start:.4g} s")
-        at.append(inside[0])
+    at = first_falls(time, clock, clock_level, starts, ends)
     levels = sample(time, dout, at)
     if np.any((levels > 0.3 * dout_high) & (levels < 0.7 * dout_high)):
         bad = at[int(np.argmax((levels > 0.3 * dout_high) & (levels < 0.7 * dout_high)))]
@@ -146,6 +140,17 @@ def incremental_gain(output, error):
     slope, intercept = np.polyfit(output, error, 1)
     return float(ratios.min()), float(intercept)
 
+
+def zero_output_error(output, error):
+    """The input error on the straight line through two samples, at zero output, and the gain between
+    them. Both are differential."""
+    output, error = np.asarray(output, dtype=float), np.asarray(error, dtype=float)
+    if output.size != 2 or error.size != 2:
+        raise MeasureError("the offset needs exactly two paired samples")
+    if error[1] == error[0] or (output[1] - output[0]) / (error[1] - error[0]) <= 0:
+        raise MeasureError("the input error did not move against the output: the sign is wrong")
+    slope = (error[1] - error[0]) / (output[1] - output[0])
+    return float(error[0] - output[0] * slope), float(1 / slope)
 
 def settling(time, value, start, stop, tolerance):
     """Time from start for value to stay within tolerance (a share of the step) of its value at stop,
@@ -222,3 +227,112 @@ def phase_margin(frequency, gain):
     crossing = math.exp(x0 + share * (x1 - x0))
     angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180 + math.degrees(angle), crossing
+
+
+# COMPARATOR
+
+def decisions(time, clock, output, level, after):
+    """The clock's rising edges after a time and, for each, the output's state half a cycle later (1 above
+    level) and the time from the edge to the output's first crossing of level before the next edge, nan
+    where the output stays."""
+    rises = crossings(time, clock, level, +1)
+    rises = rises[rises > after]
+    if not rises.size:
+        raise MeasureError("the clock never rises in the window")
+    ends = np.append(rises[1:], time[-1])
+    states = (sample(time, output, (rises + ends) / 2) > level).astype(int)
+    edges = np.sort(np.concatenate((crossings(time, output, level, +1), crossings(time, output, level, -1))))
+    delays = np.full(rises.size, np.nan)
+    for k, (rise, end) in enumerate(zip(rises, ends)):
+        inside = edges[(edges > rise) & (edges < end)]
+        if inside.size:
+            delays[k] = inside[0] - rise
+    return rises, states, delays
+
+
+def trip_point(inputs, states):
+    """The input at which the decisions change, midway between the highest input decided low and the
+    lowest decided high, and the width of that bracket."""
+    inputs, states = np.asarray(inputs, dtype=float), np.asarray(states)
+    if inputs.size != states.size or not inputs.size:
+        raise MeasureError("the trip point needs paired inputs and decisions")
+    high, low = inputs[states == 1], inputs[states == 0]
+    if not high.size or not low.size:
+        raise MeasureError("every decision went one way: the trip point lies outside the inputs tried")
+    if low.max() >= high.min():
+        raise MeasureError(f"an input of {high.min():.6g} was decided high and one of {low.max():.6g} low:"
+                           " the decisions do not follow the input")
+    return float((low.max() + high.min()) / 2), float(high.min() - low.max())
+
+
+# MISMATCH SAMPLES
+
+def spread(values):
+    """Count, mean, sigma (with n - 1, as signoff takes it), and the value furthest from zero with its key,
+    of {sample number: value}."""
+    if len(values) < 2:
+        raise MeasureError(f"a spread needs two samples or more, not {len(values)}")
+    numbers = sorted(values)
+    array = np.array([values[number] for number in numbers], dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"sample {numbers[int(np.argmin(np.isfinite(array)))]} has no finite value")
+    worst = int(np.argmax(np.abs(array)))
+    return {"samples": array.size, "mean": float(array.mean()), "sigma": float(array.std(ddof=1)),
+            "worst": float(array[worst]), "worst_sample": numbers[worst], "least": float(array.min()),
+            "greatest": float(array.max())}
+
+# RESET AND OUTPUT LEVELS
+
+def retimed_cycles(time, clock, retimed, clock_level, cycles):
+    """Start and end of each counted cycle when the count begins at the decision that follows the fall of
+    the retimed reset. That reset falls just after a rising clock edge, and the comparator decides at the
+    same edge, so the first counted cycle starts at the last rising edge before the fall."""
+    released = crossings(time, retimed, clock_level, -1)
+    if not released.size:
+        raise MeasureError("the retimed reset never falls")
+    rises = crossings(time, clock, clock_level, +1)
+    before = rises[rises <= released[0]]
+    if not before.size or released[0] - before[-1] > (rises[1] - rises[0]) / 2:
+        raise MeasureError(f"the retimed reset falls at {released[0]:.4g} s, outside the first half of a clock cycle")
+    rises = rises[rises >= before[-1]]
+    if rises.size < cycles + 1:
+        raise MeasureError(f"the run holds {max(rises.size - 1, 0)} counted cycles, not {cycles}")
+    return rises[:cycles], rises[1:cycles + 1]
+
+
+def first_falls(time, clock, clock_level, starts, ends):
+    """The first falling clock edge inside each cycle from starts to ends."""
+    falls = crossings(time, clock, clock_level, -1)
+    at = []
+    for start, end in zip(starts, ends):
+        inside = falls[(falls > start) & (falls < end)]
+        if not inside.size:
+            raise MeasureError(f"the clock does not fall in the cycle from {start:.4g} s")
+        at.append(inside[0])
+    return at
+
+
+def levels_at_falls(time, clock, dout, clock_level, starts, ends):
+    """DOUT at the falling clock edge of each cycle, where the counter samples it."""
+    return sample(time, dout, first_falls(time, clock, clock_level, starts, ends))
+
+
+def longest_between(time, value, low, high, start, stop):
+    """Longest stretch of time inside [start, stop] for which value lies strictly between low and high,
+    with the value taken as straight between the points of the run."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate((sample(time, value, start), value[inside], sample(time, value, stop)))
+    between = (v > low) & (v < high)
+    longest = stretch = 0.0
+    for k in range(t.size - 1):
+        if v[k] == v[k + 1]:
+            share = float(between[k])
+        else:
+            ends = sorted(((low - v[k]) / (v[k + 1] - v[k]), (high - v[k]) / (v[k + 1] - v[k])))
+            share = max(0.0, min(1.0, ends[1]) - max(0.0, ends[0]))
+        stretch = (stretch if between[k] else 0.0) + share * (t[k + 1] - t[k])
+        longest = max(longest, stretch)
+    return float(longest)

@@ -18,10 +18,11 @@ RTEST test_source test 100
 XDUT avdd dvdd 0 inp inn vcm vrefp vrefn iref clk rst test dout modulator
 CDOUT dout 0 20f $ counter input
 
-* Trapezoidal steps at reltol 1e-4 (see the design failure notes); KLU and a 10 ns largest step,
-* a fiftieth of the clock period, keep the 128 counted cycles within 6 core-minutes. Most steps fall
-* at the clock edges, where the truncation error, not the largest step, sets them.
-.options method=trap reltol=1e-4 klu
+* Trapezoidal steps at reltol 1e-4 and a 10 ns largest step, a fiftieth of the clock period (see
+* the design failure notes). Most steps fall at the clock edges, where the truncation error, not the
+* largest step, sets them. ngspice's own sparse solver, not KLU: with the extracted leaves of
+* integrator 1, KLU took three times as long.
+.options method=trap reltol=1e-4
 .tran 1n {137.3*period} 0 10n uic
 
 .control

@@ -1,6 +1,7 @@
 """Figures of the modulator's benches, printed as 'name = value' from the tables that the decks wrote."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -78,17 +79,22 @@ def first_cycle(data):
     return float(rises[0])
 
 
+def x1_and_error(data, ends):
+    """X1, the error between OTA1's inputs and their common mode, sampled at each time of ends."""
+    time, sum_p, sum_n = column(data, "time"), column(data, "v(xi1.sum_p)"), column(data, "v(xi1.sum_n)")
+    output = measure.sample(time, column(data, "v(x1p)") - column(data, "v(x1n)"), ends)
+    return output, measure.sample(time, sum_n - sum_p, ends), measure.sample(time, (sum_n + sum_p) / 2, ends)
+
+
 def ota1_dc():
     data = table("ota1_dc")
     time = column(data, "time")
-    # The stimulus walks X1 down to -0.7 V in five cycles and up to +0.7 V in ten.
+    # The stimulus walks X1 down to -0.72 V in five cycles and up to +0.72 V in ten.
     ends = phase_two_ends(data, after=first_cycle(data))[4:15]
     if ends.size != 11:
         raise MeasureError(f"the run holds {ends.size} of the 11 phase 2 samples")
-    output = measure.sample(time, column(data, "v(x1p)") - column(data, "v(x1n)"), ends)
-    error = measure.sample(time, column(data, "v(xi1.sum_n)") - column(data, "v(xi1.sum_p)"), ends)
+    output, error, common_in = x1_and_error(data, ends)
     gain, offset = measure.incremental_gain(output, error)
-    common_in = measure.sample(time, (column(data, "v(xi1.sum_n)") + column(data, "v(xi1.sum_p)")) / 2, ends)
     common_out = measure.sample(time, (column(data, "v(x1p)") + column(data, "v(x1n)")) / 2, ends)
     return {"gain_db": 20 * np.log10(gain), "vos_mv": offset * 1e3, "swing_low_v": float(output.min()),
             "swing_high_v": float(output.max()), "span_v": float(min(-output.min(), output.max())),
@@ -104,9 +110,19 @@ def integrator1_settle():
     ends = phase_two_ends(data, after=first)
     if not starts.size or not ends.size:
         raise MeasureError("no phase 2 follows the release of reset")
+    if starts.size < 5 or ends.size < 5:
+        raise MeasureError(f"the run holds {min(starts.size, ends.size)} of the 5 phases 2 after reset")
     output = column(data, "v(x1p)") - column(data, "v(x1n)")
     settle, overshoot = measure.settling(time, output, starts[0], ends[0], 1e-3)
     step = float(measure.sample(time, output, ends[0])[0] - measure.sample(time, output, starts[0])[0])
+
+    # The fifth phase 2 repeats the step from the edge of the swing, where the kick against the step
+    # takes each output furthest from the common mode.
+    edge_settle, edge_overshoot = measure.settling(time, output, starts[4], ends[4], 1e-3)
+    window = (time >= starts[4]) & (time <= ends[4])
+    sides = np.concatenate((column(data, "v(x1p)")[window], column(data, "v(x1n)")[window]))
+    edge_step = float(measure.sample(time, output, ends[4])[0] - measure.sample(time, output, starts[4])[0])
+    edge_kick = float(output[window].min() if edge_step > 0 else output[window].max())
 
     # Gaps are taken once the supply is up, from the cycle before the integrators leave reset.
     running = time > first - PERIOD
@@ -119,7 +135,11 @@ def integrator1_settle():
     two = phases(["p2", "p2b", "p2e", "p2eb", "p2nd", "p2ndb"])
     gap = min(measure.smallest_gap(time[running], one, two, vdd / 2, PERIOD),
               measure.smallest_gap(time[running], two, one, vdd / 2, PERIOD))
-    return {"settle_ns": settle * 1e9, "overshoot_pct": overshoot, "step_v": step, "gap_ns": gap * 1e9}
+    return {"settle_ns": settle * 1e9, "overshoot_pct": overshoot, "step_v": step, "gap_ns": gap * 1e9,
+            "edge_settle_ns": edge_settle * 1e9, "edge_overshoot_pct": edge_overshoot,
+            "edge_start_v": float(measure.sample(time, output, starts[4])[0]),
+            "edge_kick_v": edge_kick, "edge_step_v": edge_step,
+            "edge_side_low_v": float(sides.min()), "edge_side_high_v": float(sides.max())}
 
 
 def loop(name):
@@ -156,17 +176,135 @@ def integrator_start():
     return {"cm_error_mv": max(errors) * 1e3, "cm_error1_mv": errors[0] * 1e3, "cm_error2_mv": errors[1] * 1e3}
 
 
+# SWEEPS
+
+# The comparator's inputs are read this long before each phase 1 edge, because the latch kicks them
+# back through its 100 Ohm sources during the edge.
+KICKBACK = 2e-9
+
+
+def released(data, name):
+    time, level = column(data, "time"), float(np.max(column(data, "v(avdd)"))) / 2
+    falls = measure.crossings(time, column(data, name), level, -1)
+    if not falls.size:
+        raise MeasureError(f"{name} never falls")
+    return float(falls[0]), level
+
+
+def ota1_offset():
+    """The offset as ota1_dc takes it, from the samples at X1 = -0.14 and +0.14 V."""
+    data = table("ota1_offset")
+    ends = phase_two_ends(data, after=first_cycle(data))[:2]
+    if ends.size != 2:
+        raise MeasureError(f"the run holds {ends.size} of the 2 phase 2 samples")
+    output, error, common_in = x1_and_error(data, ends)
+    offset, gain = measure.zero_output_error(output, error)
+    return {"vos_mv": offset * 1e3, "gain_db": 20 * np.log10(gain), "output_low_v": float(output[0]),
+            "output_high_v": float(output[1]), "vcm_in_v": float(common_in.mean())}
+
+
+def comparator_decide():
+    """The plus and minus decisions after the first one that follows the release of RSTL, which moves
+    neither D nor DB."""
+    data = table("comparator_decide")
+    time = column(data, "time")
+    release, level = released(data, "v(rstl)")
+    rises, states, delays = measure.decisions(time, column(data, "v(p1)"), column(data, "v(d)"), level, release)
+    _, inverse, inverse_delays = measure.decisions(time, column(data, "v(p1)"), column(data, "v(db)"), level, release)
+    inputs = measure.sample(time, column(data, "v(inp)") - column(data, "v(inn)"), rises - KICKBACK)
+    figures, wrong = {}, 0
+    for name, sign in (("pos", 1), ("neg", -1)):
+        found = np.nonzero(np.sign(inputs[1:]) == sign)[0]
+        if not found.size:
+            raise MeasureError(f"no decision after the first has a {'positive' if sign > 0 else 'negative'} input")
+        k = found[0] + 1
+        wrong += int(states[k] != (sign > 0) or inverse[k] != (sign < 0))
+        figures |= {f"input_{name}_mv": inputs[k] * 1e3, f"decision_{name}": states[k],
+                    f"decision_{name}_db": inverse[k], f"delay_{name}_ns": delays[k] * 1e9,
+                    f"delay_{name}_db_ns": inverse_delays[k] * 1e9}
+    figures["wrong_decisions"] = wrong
+    # A decision that does not move D has no delay, and np.max keeps its nan where max would drop it.
+    each = [figures[f"delay_{name}{side}_ns"] for name in ("pos", "neg") for side in ("", "_db")]
+    figures["delay_ns"] = float(np.max(each))
+    return figures
+
+
+def comparator_offset():
+    """Trip points of the two binary searches. After the release of RSTL the decisions run in groups of
+    four: +prime, the search after a high decision, -prime, the search after a low one. A trip point is
+    the input at which D turns high."""
+    data = table("comparator_offset")
+    time = column(data, "time")
+    release, level = released(data, "v(rstl)")
+    rises, states, _ = measure.decisions(time, column(data, "v(p1)"), column(data, "v(d)"), level, release)
+    inputs = measure.sample(time, column(data, "v(inp)") - column(data, "v(inn)"), rises - KICKBACK)
+    place = np.arange(rises.size) % 4
+    if rises.size < 8:
+        raise MeasureError(f"the run holds {rises.size} decisions, too few for two searches")
+    if np.any(states[place == 0] != 1) or np.any(states[place == 2] != 0):
+        raise MeasureError("a prime decision went the wrong way")
+    after_high, width_high = measure.trip_point(inputs[place == 1], states[place == 1])
+    after_low, width_low = measure.trip_point(inputs[place == 3], states[place == 3])
+    return {"offset_mv": (after_high + after_low) / 2 * 1e3, "hysteresis_mv": (after_low - after_high) * 1e3,
+            "trip_after_high_mv": after_high * 1e3, "trip_after_low_mv": after_low * 1e3,
+            "resolution_uv": max(width_high, width_low) * 1e6}
+
+
+def reset_sweep():
+    """The modulator_dc run counted from the decision after the fall of the retimed reset inside the IP,
+    wherever RST falls against the clock, with DOUT's longest stay between 10 and 90 % of DVDD and the
+    bits sampled between those levels."""
+    data = table("modulator_dc")
+    time, clock, dout = column(data, "time"), column(data, "v(clk)"), column(data, "v(dout)")
+    level, vddd = float(np.max(clock)) / 2, float(np.max(column(data, "v(dvdd)")))
+    starts, ends = measure.retimed_cycles(time, clock, column(data, "v(xdut.rstl)"), level, CYCLES)
+    bits = measure.levels_at_falls(time, clock, dout, level, starts, ends)
+    reset = measure.crossings(time, column(data, "v(rst)"), level, -1)
+    if not reset.size:
+        raise MeasureError("reset is never released")
+    rises = measure.crossings(time, clock, level, +1)
+    before = rises[rises <= reset[0]]
+    if not before.size:
+        raise MeasureError("reset is released before the clock first rises")
+    return {"ones": int(np.sum(bits > 0.5 * vddd)),
+            "rst_after_clk_ns": (reset[0] - before[-1]) * 1e9,
+            "edges_to_count": int(np.count_nonzero((rises > reset[0]) & (rises <= starts[0] + 1e-12))),
+            "dout_between_ns": measure.longest_between(time, dout, 0.1 * vddd, 0.9 * vddd, reset[0], ends[-1]) * 1e9,
+            "dout_undecided": int(np.count_nonzero((bits > 0.1 * vddd) & (bits < 0.9 * vddd)))}
+
+
+def samples(folder, figure):
+    """The spread of one figure over the mismatch samples that signoff sim left in a bench's folder, from
+    each sample's post log. A sample without the figure fails the whole spread."""
+    runs = sorted(Path(folder).glob("*_sample_*"))
+    if not runs:
+        raise MeasureError(f"{folder} holds no mismatch samples")
+    values = {}
+    for run in runs:
+        log = run / "post.log"
+        found = re.findall(rf"(?m)^{re.escape(figure)} = (\S+)$", log.read_text()) if log.is_file() else []
+        if len(found) != 1:
+            raise MeasureError(f"{log} does not give {figure} once")
+        values[int(run.name.rsplit("_", 1)[1])] = float(found[0])
+    return measure.spread(values)
+
 BENCHES = {"modulator_dc": modulator_dc, "modulator_transfer": modulator_transfer, "ota1_dc": ota1_dc,
            "integrator1_settle": integrator1_settle, "integrator_start": integrator_start,
-           "integrator1_loop": lambda: loop("integrator1_loop"), "integrator2_loop": lambda: loop("integrator2_loop")}
+           "integrator1_loop": lambda: loop("integrator1_loop"), "integrator2_loop": lambda: loop("integrator2_loop"),
+           "ota1_offset": ota1_offset, "comparator_decide": comparator_decide, "comparator_offset": comparator_offset,
+           "reset_sweep": reset_sweep}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "samples":
+        job = lambda: samples(argv[2], argv[3])  # noqa: E731
+    elif len(argv) == 2 and argv[1] in BENCHES:
+        job = BENCHES[argv[1]]
+    else:
+        print(f"usage: post.py {'|'.join(BENCHES)}, or post.py samples FOLDER FIGURE", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]]()
+        figures = job()
     except MeasureError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1

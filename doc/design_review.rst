@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 They worked concrete cases through it by hand and reported the faults below, each with its failing
-case. A second reading of the plan added R10. The last column names the bench, row or run of this
+case. A second reading of the plan added R10, and a review of the first circuit, made on its
+schematic before integrator 1 was drawn, added R11 to R13. The last column names the bench, row or run of this
 project that covers each case.
 
 .. list-table::
@@ -47,8 +48,9 @@ project that covers each case.
      - RST is retimed by the clock generator. The integrators leave reset at the start of a phase 1,
        and the SR latch holds D low through the following phase 2, so the first counted decision sees
        X2 = 0.5 V.
-     - ``modulator_dc`` and ``modulator_transfer`` count from that decision. The sweep of the RST edge
-       and ``model_match`` are not built yet (pending).
+     - ``modulator_dc`` and ``modulator_transfer`` count from that decision. ``make reset_sweep``
+       moves the RST edge through phase 1, the gap and phase 2 (Sweeps outside CI, Reset edge).
+       ``model_match`` is not built yet (pending).
    * - R5
      - The extracted phase-margin row would miss the top-plate switch, plate parasitics and wiring
        inside the loop.
@@ -70,13 +72,16 @@ project that covers each case.
      - moderate
      - Input pair and folding sinks of OTA1 are four repeated instances each, at least 150 um2 and
        200 um2 a device.
-     - ``ota1_offset`` over 50 samples. The 500-sample run and the extracted row are not built yet
-       (pending).
+     - ``ota1_offset`` over 50 samples of the extracted leaves in sign-off (0.58 mV), and the stretch
+       row ``ota1_offset_extracted`` on the same samples; ``make offset_sweep``, 500 samples of the
+       schematic (0.668 mV, Sweeps outside CI).
    * - R8
      - A circuit fault aimed at a 128-cycle row would add about 12 minutes to CI on two cores.
      - moderate
      - The circuit fault aims at ``ota1_dc``, and every 128-cycle run stays within 6 core-minutes.
-     - The fault entry in the sign-off configuration; the README records the run times.
+     - The fault entry in the sign-off configuration; the README records the run times. With the
+       extracted leaves of integrator 1, ``modulator_dc`` at tt took 6.6 core-minutes on a loaded host,
+       over the target (design failure notes, run time with the extracted leaves).
    * - R9
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.
@@ -90,7 +95,35 @@ project that covers each case.
        reaches plus and minus 0.69 V at -6 dBFS. A cascode that loses gain beyond 0.25 V a side would
        pass the row.
      - moderate
-     - ``ota1_dc`` walks X1 in 0.14 V steps from -0.7 V to +0.7 V and reports the smallest incremental
-       gain over the ten steps. The model will take that figure (pending).
+     - ``ota1_dc`` walks X1 in 0.144 V steps from -0.72 V to +0.72 V and reports the smallest
+       incremental gain over the ten steps. The walk ends 30 mV beyond 0.69 V because the drawn Ci1
+       carries about 32 fF of wiring in parallel, which lowers the step by 0.8 %. The model will take
+       the gain figure (pending).
      - ``ota1_dc`` at every corner; the project row ``ota1_gain_span`` holds the walk to at least
        0.69 V on each side; unit tests with a gain that falls on either side.
+   * - R11
+     - Once OTA1 and the network are drawn leaves, integrator1 leaves the cell list (a listed parent
+       hides its children's layouts), and a row that names integrator1 fails, because its bench then
+       holds only the leaves.
+     - serious
+     - The locked rows name ``ota1`` for gain and offset and ``integrator1_network`` for settling.
+       The drawn integrator1 as a whole is judged by a configuration of kind analog with its own
+       settling row, and every deck that uses integrator1 includes its subcircuit.
+     - ``signoff/modulator.toml`` with both leaves extracted; ``signoff/integrator1.toml`` with DRC,
+       LVS and the extracted settling at every corner.
+   * - R12
+     - The settling bench stepped X1 from 0. From the edge of the swing (X1 at -0.70 V, a +0.5 V
+       step) the first kick takes X1 to -1.33 V, each output near the limits of its cascodes.
+     - moderate
+     - ``integrator1_settle`` walks X1 to -0.7 V after the first step and repeats the +0.5 V step
+       from there, printing ``edge_settle_ns``, the kick and the lowest and highest output.
+     - Project row ``integrator1_settle_edge`` (at most 220 ns) in both configurations, on the
+       extracted leaves and on the extracted integrator1.
+   * - R13
+     - ``model_match`` runs at 0.5 V, where no decision from reset passes within 125 mV of zero, so a
+       model with a poor gain, offset or settling still counts 96.
+     - moderate
+     - The locked row stays. At 0.495 V the ideal loop counts 96 with three decisions from reset
+       within 5 mV of zero (the nearest 1.25 mV), so an error of a few mV moves the count. The
+       transistors run there now, and the model will be compared there too.
+     - Project row ``near_zero_count``: ``modulator_transfer`` at 0.495 V at the typical corner.

@@ -156,3 +156,73 @@ integrator 1. At tt the phase margins moved by less than 0.03 degrees against th
 unchanged, and ``modulator_dc`` at tt still counts 96 ones at 0.888 mW. Where one deck uses both
 networks, the cell file that sign-off assembles holds ``sc_cmfb`` twice, and ngspice warns that it
 ignores the second, identical definition.
+
+Wire loads of the drawn network
+-------------------------------
+The schematic of ``integrator1_network`` carried 10 to 30 fF of estimated wire load a net. Its first
+extraction gave 188 to 198 fF on OUTP and OUTN, 69 to 84 fF on the summing nodes, 89 to 106 fF on the
+plates of Cs1 and 128 fF on cmc, mostly the Metal5 bottom-plate strips of Ci1 over the substrate and
+the long tracks from the array to the switch column. With both leaves extracted,
+``integrator1_settle`` at tt went from 75.0 to 114.8 ns and its overshoot from 2.6 to 6.7 %
+(``signoff sim`` of that bench at tt), still under the 220 ns row. The nets were put in mirrored
+order in the track band, which cut the coupling of cmc to OUTP against OUTN from 37 and 9 fF to 11
+and 8.5 fF. The estimates were taken out of the drawn leaf.
+
+Reach of the gain walk after extraction
+---------------------------------------
+The drawn Ci1 has about 32 fF of wiring from each summing node to its output, in parallel with its
+4 pF, so each integration step is 0.8 % short. The ``ota1_dc`` walk, which was sized for exact
+coefficients, then reached only 0.6926 V on one side against the 0.69 V of the project row
+``ota1_gain_span`` (``signoff sim`` at tt with both leaves extracted). The walk now aims at plus and
+minus 0.72 V, 30 mV beyond the peak, so the gain is measured over a wider swing than before.
+
+Wire estimates in a drawn cell's schematic
+------------------------------------------
+Sign-off's LVS refuses a schematic that holds ideal elements, and a ``cparasitic`` wire estimate is
+one ("the schematic holds ideal elements, which can't be drawn"). The estimates of the drawn network
+therefore had to leave its schematic, and ``cells/integrator1.spice``, which the drawn integrator 1
+is compared with, cannot keep estimates for the nets between its two leaves either. The extraction
+of the whole integrator shows that the parent's wires add only 0.2 to 0.3 fF to each of those nets
+beyond the leaves' own extractions, so no estimate is kept and the file says so.
+
+Kit cells in the first OTA1 drawing
+-----------------------------------
+Three kit traps cost DRC runs while OTA1 was drawn. Tap pieces butted end to end put contacts too
+close at the ring corners (Cnt.b), so the side pieces stop 0.3 um short of each corner and the
+ring's Metal1 and pSD are drawn whole. The pSD of the two rows of the input pair left a 0.2 um gap
+(pSD.b), so one pSD box covers the whole array. The via_stack PCell fails when its row and column
+counts are given as strings, so the script draws its own vias at the array spacing.
+
+Run time with the extracted leaves
+----------------------------------
+With OTA1 and its network simulated from Magic's extraction, the first ``modulator_dc`` run at tt had
+not finished after 15 core-minutes, against 5.7 on the schematic. Single runs of the tt deck that
+``signoff sim`` wrote, cut to 27.3 cycles, gave these user CPU times under ``/usr/bin/time``, with
+four other ngspice jobs on the host:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the two leaves
+     - KLU
+     - ngspice's sparse solver
+   * - schematic
+     - 64.7 s
+     - 82.0 s
+   * - Magic's extraction, a device per finger
+     - over 330 s (stopped)
+     - 96.5 s
+   * - the same, fingers joined into the schematic's devices
+     - 190.9 s
+     - 68.3 s
+
+Gear in place of trapezoidal steps, with KLU and Magic's extraction, took 444 s. The cause inside KLU
+was not traced: the coupling capacitances of the extraction are the change that turns it from the
+faster solver to the slower. ``ota1_dc`` at tt (Gear, sparse solver) took 55.8 s on the schematic,
+83.3 s on Magic's extraction and 58.6 s with the fingers joined. The 128-cycle decks now use the
+sparse solver, and ``make extracted`` joins the fingers of each schematic device
+(``layout/merge_fingers.py``), keeping every wiring capacitance; sign-off checks the result against
+the schematic and against Magic's capacitance. The whole ``modulator_dc`` deck at tt then took 394 s
+(6.6 core-minutes) with twelve other ngspice jobs on the eight cores, 10 % over the 6 core-minute
+target of the design review (R8). The target is left as it is, and the run time is recorded in the
+README.

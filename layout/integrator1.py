@@ -1,3 +1,14 @@
+"""Draws integrator 1 with klayout.db and the kit's PCells (library SG13_dev).
+
+    python3 layout/integrator1.py      (make layout)
+
+Writes build/gds/ota1.gds, build/gds/integrator1_network.gds and build/gds/integrator1.gds, the parent
+that places the two leaves and wires them. Every coordinate is placed by hand, every wire is straight.
+OTA1 holds its input pair and folding sinks as common-centroid arrays of four segments a device with a
+dummy at each row end, its cascodes and top sources mirrored about the pair's axis, and guard rings.
+The network holds Ci1, Cs1 and the CMFB capacitors as one common-centroid array of 250 fF units in a
+ring of dummy units, with its switches in rows beside the array.
+"""
 import math
 import os
 import sys
@@ -111,6 +122,22 @@ def strap(cell, dev, track, strips, x1=None, x2=None):
     for index in strips:
         centre = dev["strips"][index].center().x
         via_stack(cell, 1, 2, centre - 0.145, track[0], centre + 0.145, track[1])
+
+
+def strap_row(top, devs, pattern, up, common, dummy_strips, common_strips, fold_strips, foldp, foldn):
+    """Straps one row of a common-centroid array of six segments: a dummy (D) wholly to the common net,
+    A and B segments to it by their common strips and by their other strips to FOLDN (A) or FOLDP (B).
+    Returns (role, device, gate head) of each A and B segment, whose gates the caller wires."""
+    heads = []
+    for role, dev in zip(pattern, devs):
+        head = gate_head(top, dev, up, tie=role == "D")
+        if role == "D":
+            strap(top, dev, common, dummy_strips)
+            continue
+        strap(top, dev, common, common_strips)
+        strap(top, dev, foldn if role == "A" else foldp, fold_strips, devs[1]["active"].left, devs[4]["active"].right)
+        heads.append((role, dev, head))
+    return heads
 
 
 def tap_ring(cell, kind, x1, y1, x2, y2, rungs=()):
@@ -229,13 +256,7 @@ def draw_ota1(layout):
         foldp, vss, foldn = bands(devs[0], 3)
         rect(top, "Metal2", ring_x1, vss[0], ring_x2, vss[1])
         ring_via(vss)
-        for role, dev in zip(pattern, devs):
-            head = gate_head(top, dev, up, tie=role == "D")
-            if role == "D":
-                strap(top, dev, vss, [0, 1])
-                continue
-            strap(top, dev, vss, [0])
-            strap(top, dev, foldn if role == "A" else foldp, [1], devs[1]["active"].left, devs[4]["active"].right)
+        for _, _, head in strap_row(top, devs, pattern, up, vss, [0, 1], [0], [1], foldp, foldn):
             head_via(top, head)
     cmc_line = (sinks["bottom"][0]["active"].top + 0.3, sinks["top"][0]["active"].bottom - 0.3)
     rect(top, "Metal2", sinks["bottom"][1]["active"].left, cmc_line[0], sinks["bottom"][4]["active"].right, cmc_line[1])
@@ -275,13 +296,7 @@ def draw_ota1(layout):
         foldp, tail, foldn = bands(devs[0], 3)
         rect(top, "Metal2", ring_x1, tail[0], ring_x2, tail[1])
         ring_via(tail)
-        for role, dev in zip(pattern, devs):
-            head = gate_head(top, dev, up, tie=role == "D")
-            if role == "D":
-                strap(top, dev, tail, range(6))
-                continue
-            strap(top, dev, tail, [0, 2, 4])
-            strap(top, dev, foldn if role == "A" else foldp, [1, 3, 5], devs[1]["active"].left, devs[4]["active"].right)
+        for role, dev, head in strap_row(top, devs, pattern, up, tail, range(6), [0, 2, 4], [1, 3, 5], foldp, foldn):
             if role == near_net:
                 head_via(top, head)
                 continue
@@ -450,19 +465,19 @@ def draw_network(layout):
     track_ys = {net: [] for net in tracks}
     joiner_ys = {net: [y] for net, (x, y) in joiners.items()}
 
+    def unit_at(start, index, last):
+        # Lower edge of a unit along one axis: the dummy ring at index -1 and last + 1
+        if index < 0:
+            return start
+        if index > last:
+            return start + 2 * unit + 2 * ring + last * pitch
+        return start + unit + ring + index * pitch
+
     def column_x(column):
-        if column < 0:
-            return array_x
-        if column > 7:
-            return array_x + 2 * unit + 2 * ring + 7 * pitch
-        return array_x + unit + ring + column * pitch
+        return unit_at(array_x, column, 7)
 
     def row_y(row):
-        if row < 0:
-            return array_y
-        if row > 5:
-            return array_y + 2 * unit + 2 * ring + 5 * pitch
-        return array_y + unit + ring + row * pitch
+        return unit_at(array_y, row, 5)
 
     def terminal_line(net, y1, y2, x_end):
         # Metal2 from a device terminal to its band track

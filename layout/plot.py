@@ -1,3 +1,4 @@
+"""A PNG of a drawn cell for the datasheet: python3 layout/plot.py FILE.gds OUT.png (make plot)."""
 import os
 import sys
 

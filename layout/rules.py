@@ -1,3 +1,12 @@
+"""Two kit rules that the kit's DRC deck does not hold as the specification asks, measured on GDS files.
+
+    python3 layout/rules.py FILE.gds ...      (make rules)
+
+LU.b: every part of an N+ area outside a well lies within 20 um of a substrate tie. The wide-metal
+spacing rules of Metal1 to Metal5 (M1.e, M1.f, Mn.e, Mn.f) and TopMetal2 (TM2.bR). Each violation is
+printed with its file, rule and place, and any violation, or a file that is missing or cannot be read,
+fails the run.
+"""
 import math
 import sys
 from pathlib import Path

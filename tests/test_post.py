@@ -111,3 +111,63 @@ def test_ones_and_power_of_the_counted_window(tmp_path):
     assert code == 0
     assert figures["ones"] == 96
     assert figures["power_mw"] == pytest.approx(3.3 * 0.265 + 1.2 * 0.002, rel=1e-4)
+
+
+def write_settling(folder, tau, edge_tau, kick, vdd=3.3, step=0.1e-9):
+    """An integrator1_settle table: phases with 4 ns gaps, X1 settling exponentially from 0 to 0.5 V in the
+    first phase 2 after reset, walked to -0.7 V, and stepped to -0.2 V in the fifth phase 2 after a
+    triangular kick of the given depth from 1 to 6 ns into it."""
+    time = np.arange(0, 12.4 * PERIOD, step)
+    phase = time % PERIOD
+    cycle = np.floor(time / PERIOD)
+    one = np.where((phase > 2e-9) & (phase < PERIOD / 2 - 2e-9), vdd, 0.0)
+    two = np.where((phase > PERIOD / 2 + 2e-9) & (phase < PERIOD - 2e-9), vdd, 0.0)
+    since = phase - (PERIOD / 2 + 2e-9)
+    output = np.zeros_like(time)
+    levels = {7: (0.0, 0.5), 8: (0.5, 0.0), 9: (0.0, -0.5), 10: (-0.5, -0.7), 11: (-0.7, -0.2)}
+    for k, (start, final) in levels.items():
+        inside = (cycle == k) & (since >= 0)
+        after = (cycle > k) | ((cycle == k + 1) & (since < 0))
+        t = since[inside]
+        if k == 7:
+            output[inside] = final + (start - final) * np.exp(-t / tau)
+        elif k == 11:
+            dip = np.clip(np.minimum(t - 1e-9, 6e-9 - t) / 2.5e-9, 0, 1) * -kick
+            output[inside] = np.where(t < 6e-9, start + dip, final + (start - final) * np.exp(-(t - 6e-9) / edge_tau))
+        else:
+            output[inside] = final + (start - final) * np.exp(-t / 1e-9)
+        output[after & (cycle > k)] = final
+    columns = {"time": time, "v(clk)": np.where(phase < PERIOD / 2, vdd, 0.0), "v(rst)": np.where(time < 6.75 * PERIOD, vdd, 0.0),
+               "v(x1p)": 1.5 + output / 2, "v(x1n)": 1.5 - output / 2}
+    for name in ("p1", "p1e", "p1i"):
+        columns[f"v({name})"], columns[f"v({name}b)"] = one, vdd - one
+    for name in ("p2", "p2e", "p2nd"):
+        columns[f"v({name})"], columns[f"v({name}b)"] = two, vdd - two
+    with open(folder / "integrator1_settle.txt", "w") as file:
+        file.write(" " + " ".join(columns) + "\n")
+        np.savetxt(file, np.column_stack(list(columns.values())), fmt="%.12e")
+
+
+@pytest.mark.parametrize("tau, edge_tau", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_settling_of_both_steps(tmp_path, tau, edge_tau):
+    write_settling(tmp_path, tau, edge_tau, kick=0.6)
+    code, figures = run_post(tmp_path, "integrator1_settle")
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(tau * math.log(1000) * 1e9, abs=0.3)
+    assert figures["edge_settle_ns"] == pytest.approx((6e-9 + edge_tau * math.log(1000)) * 1e9, abs=0.3)
+    assert figures["step_v"] == pytest.approx(0.5, abs=3e-3)
+    assert figures["edge_step_v"] == pytest.approx(0.5, abs=3e-3)
+    assert figures["edge_start_v"] == pytest.approx(-0.7, abs=1e-3)
+    assert figures["edge_kick_v"] == pytest.approx(-1.3, abs=0.015)
+    assert figures["edge_side_low_v"] == pytest.approx(0.85, abs=0.01)
+    assert figures["edge_side_high_v"] == pytest.approx(2.15, abs=0.01)
+    assert figures["gap_ns"] == pytest.approx(4, abs=0.2)
+
+
+def test_settling_fails_when_the_run_ends_early(tmp_path):
+    write_settling(tmp_path, 10e-9, 20e-9, kick=0.6)
+    path = tmp_path / "integrator1_settle.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(len(lines) * 0.8)]) + "\n")
+    code, figures = run_post(tmp_path, "integrator1_settle")
+    assert code != 0 and not figures

@@ -1,0 +1,250 @@
+Sweeps outside CI
+=================
+
+The sign-off configuration holds every row at the four corners of the locked limits (tt, ss_hot,
+ss_cold and ff_cold). Three make targets take the design further, outside CI: the shortest bench of
+each block at the crossings of the specification's ranges, the mismatch spread of the OTA1 and
+comparator offsets, and the release of RST at every point of the clock cycle. They run from the
+configuration ``benches/sweeps.toml``, which includes the locked limits, copies the library, the
+ngspice settings and the benches of the sign-off configuration, and adds the crossing corners, four
+benches and their project rows.
+
+The crossings and the reset sweep simulate OTA1 and the network of integrator 1 from their extraction
+(``make extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs
+do, and every other block from its schematic with estimated wire loads. The offset spreads run the
+schematics (``--schematic``): the 500-sample run was made before the extracted leaves were part of
+this configuration, and was not repeated on them. The sign-off run gives 50 samples of the extracted
+leaves. All
+runs use ngspice with the PDK's models. Each make target runs at most four single-threaded ngspice
+processes at once (``-j 4``), and each keeps its runs in its own folder under ``build/sweeps``.
+
+Comparator testbench
+--------------------
+
+``comparator_decide`` drives the comparator as the modulator does. Its clock is P1 from the clock
+generator, and RSTL is the generator's retimed reset. P1 carries the 60 fF wire estimate of the top
+level and 12 um of NMOS gate for the phase 1 switches of both integrators. D drives the DAC driver
+and DB the output inverter on DVDD with its 20 fF, and each input has the 15 fF estimate of X2. The
+inputs sit at 1.5 V, the output common mode of integrator 2, and are fed through 100 Ohm with 2 ns
+edges. RSTL falls at the fifth rising edge of CLK, and the comparator decides -1, +1 and -1 mV at
+the fifth, sixth and seventh. The first decision leaves D low, so the two that follow both move D
+and DB.
+
+The bench prints each decision and the time from P1 crossing half of AVDD to D and DB crossing half
+of AVDD. The inputs are read 2 ns before each P1 edge, because the latch kicks them back through
+their 100 Ohm sources during the edge. Two project rows hold the bench: no wrong decision
+(``comparator_decisions``), and at most 20 ns of delay (``comparator_delay``), the first-cut target
+of the comparator at 1 mV.
+
+Its figures at the crossings and at the four sign-off corners are under "Crossings of the ranges".
+
+Crossings of the ranges
+-----------------------
+
+The four corners of the locked limits pair slow transistors with slow passives and fast with fast.
+We ran the shortest bench of each block once at four corners that pair them the other way, or put
+the fast transistors at the low supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - AVDD
+     - DVDD
+     - Temperature
+     - res, cap, hbt
+   * - ``ss_cold_bcs``
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ``ff_hot_3v0_wcs``
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - wcs
+   * - ``ff_cold_3v6_wcs``
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ``ss_hot_bcs``
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - bcs
+
+``make crossings`` runs::
+
+    signoff sim benches/sweeps.toml ota1_dc integrator1_loop integrator2_loop integrator_start \
+        integrator1_settle comparator_decide modulator_dc \
+        --corner ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs \
+        --schematic --samples 0 -j 4 --out build/sweeps/crossings
+
+Every row holds at every crossing (``build/sweeps/crossings/spec/table.md`` of that run). The worst
+figure of each row, and where it falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - Worst at the crossings
+     - Range over the four
+   * - ``ota1_gain`` (``ota1_dc``)
+     - at least 60 dB
+     - 79.8 dB at ``ss_hot_bcs``
+     - 79.8 to 89.1 dB
+   * - ``ota1_gain_span`` (``ota1_dc``)
+     - at least 0.69 V
+     - 0.7117 V at ``ss_cold_bcs``
+     - 0.7117 to 0.7131 V
+   * - ``integrator1_pm`` (``integrator1_loop``)
+     - at least 55 deg
+     - 86.6 deg at ``ff_cold_3v6_wcs``
+     - 86.6 to 90.6 deg
+   * - ``integrator2_pm`` (``integrator2_loop``)
+     - at least 55 deg
+     - 89.0 deg at ``ff_cold_3v6_wcs``
+     - 89.0 to 91.5 deg
+   * - ``cmfb_start`` (``integrator_start``)
+     - at most 50 mV
+     - 13.6 mV at ``ff_cold_3v6_wcs``
+     - 9.1 to 13.6 mV
+   * - ``integrator1_settle`` (``integrator1_settle``)
+     - at most 220 ns
+     - 115.8 ns at ``ss_cold_bcs``
+     - 113.1 to 115.8 ns
+   * - ``integrator1_settle_edge`` (``integrator1_settle``)
+     - at most 220 ns
+     - 86.6 ns at ``ff_cold_3v6_wcs``
+     - 76.6 to 86.6 ns
+   * - ``clock_gap`` (``integrator1_settle``)
+     - 3 to 8 ns
+     - 3.46 ns at ``ss_cold_bcs``
+     - 3.46 to 5.32 ns
+   * - ``ones_count`` (``modulator_dc``)
+     - 93 to 99
+     - 97 at ``ss_hot_bcs``
+     - 96 to 97
+   * - ``power`` (``modulator_dc``)
+     - at most 2.3 mW
+     - 1.030 mW at ``ff_cold_3v6_wcs``
+     - 0.780 to 1.030 mW
+   * - ``comparator_decisions`` (``comparator_decide``)
+     - no wrong decision
+     - none
+     - none
+   * - ``comparator_delay`` (``comparator_decide``)
+     - at most 20 ns
+     - 2.12 ns at ``ss_hot_bcs``
+     - 0.98 to 2.12 ns
+
+The lowest gain, 79.8 dB, comes with slow transistors and fast passives when hot, 5 dB under the
+lowest of the four sign-off corners. In the step from the edge of the swing the first kick took X1
+to -1.38 V at ``ff_cold_3v6_wcs``, with each output kept between 0.79 and 2.17 V, and it settled in
+86.6 ns. The count of 97 at ``ss_hot_bcs`` lies within the row's plus or minus 3 of the ideal 96;
+the run does not show which decision differs. Power and ``ones_count`` are printed at every corner
+here, although the specification bounds power at the typical corner only. No block stopped working
+and no row was missed, so no case was added to the sign-off configuration.
+
+At the four corners of the sign-off configuration, ``make crossings`` also runs ``comparator_decide``
+alone (``--corner tt,ss_hot,ss_cold,ff_cold``, folder ``build/sweeps/comparator_corners``):
+
+RESULTS_COMPARATOR_CORNERS
+
+Offset spreads
+--------------
+
+OTA1
+~~~~
+
+``ota1_offset`` is ``ota1_dc`` cut to the cycles that the offset needs. It holds the same circuit in
+the same order, so a sample number draws the same mismatch in both, and the same reset, released
+inside the seventh phase 2 with the common-mode loops settled. D is held low, and the input takes X1
+to -0.14 V in the first cycle after reset (as in ``ota1_dc``) and to +0.14 V in the second. The
+offset is the virtual ground on the straight line through these two phase 2 samples, at zero output,
+as ``ota1_dc`` extrapolates its eleven samples from -0.7 to +0.7 V. The run is 9.2 clock periods
+against 22.2. At every crossing corner the nominal error curve of ``ota1_dc`` bends so little that
+the two fits differ by less than 0.1 uV.
+
+``make offset_sweep`` ran::
+
+    signoff sim benches/sweeps.toml --schematic -j 4 ota1_offset --corner tt --out build/sweeps/ota1_offset
+
+on 500 fixed-seed mismatch samples at tt (samples 1 to 500 of signoff's numbering), on the schematics,
+and ``python3 benches/post.py samples build/sweeps/ota1_offset/spec/ota1_offset vos_mv`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset of OTA1 in the running integrator
+     - Sigma
+     - Mean
+     - Worst sample
+     - Range
+   * - 500 samples, schematic (this run)
+     - 0.668 mV
+     - -0.029 mV
+     - -2.163 mV (sample 364)
+     - -2.163 to +1.888 mV
+   * - 50 samples, extracted leaves (``ota1_dc`` in the sign-off run of the README)
+     - 0.579 mV
+     - +0.189 mV
+     - +1.476 mV (sample 31)
+     - -0.958 to +1.476 mV
+
+The project row ``ota1_offset_500`` (sigma at most 1.5 mV, the locked limit of ``ota1_offset``) is met,
+and the sigma lies under the 1.0 mV of the stretch row. Over the 500 samples the gain in the same run
+spread from 87.24 to 87.88 dB, and the input common mode from 1.208 to 1.218 V. The sigma of 500
+samples has a standard error of about 3 %, and that of 50 samples about 10 %: the 0.74 mV of the
+50 schematic samples in earlier sign-off runs and the 0.58 mV of the extracted ones lie within about
+1.1 and 1.3 of those errors of this figure.
+
+Comparator
+~~~~~~~~~~
+
+``comparator_offset`` finds the input at which the comparator turns D high by two binary searches in
+one run, so each sample keeps its mismatch throughout. The decisions come in groups of four: +0.3 V,
+the search after a high decision, -0.3 V, and the search after a low one. The large inputs set the SR
+latch, so each search always follows the same previous decision, and the difference of the two trip
+points is the hysteresis. Each search starts at zero and moves its input against each decision by
+64 mV, halved at every step, through a behavioural source charged in the phase 2 after its decision.
+Fifteen steps reach plus or minus 128 mV and leave a bracket of 7.8 uV. The trip point of a search is
+the middle of the bracket between the highest input decided low and the lowest decided high, and a
+decision that contradicts the others fails the run.
+
+P1, P2 and RSTL come from bench sources with the edges that the clock generator gives at tt into the
+loads of ``comparator_decide`` (P1 rising over 0.66 ns 9.7 ns after the CLK edge). With the generator
+itself a sample took five times as long. The sign of the offset is that of the input at which D
+turns high: a comparator with an offset of +2 mV decides high above +2 mV. The nominal comparator
+(no mismatch) gives an offset of +0.004 mV and a hysteresis of -0.018 mV, which is below three steps
+of the bracket.
+
+RESULTS_COMPARATOR
+
+Reset edge
+----------
+
+RST is retimed inside the IP. The clock generator samples RST while CLK and P2 are both high, from
+the CLK rise until P2 falls, and releases the integrators (RSTI) at that edge. RSTL, which holds D
+low, follows one cycle later, and the comparator makes the first counted decision at the P1 edge of
+that same cycle. The count must therefore start at the fall of RSTL, wherever RST falls.
+
+``modulator_dc`` takes the RST edge as the parameter ``rst_edge``, the start of its 2 ns fall in clock
+periods from the start of the run. Its default of 6.75 (inside a phase 2) is the edge of the sign-off
+runs, which are unchanged. The bench ``reset_sweep`` runs that deck with ``--at rst_edge=...`` and
+its own measurement, which reads ``xdut.rstl``, counts the 128 bits that follow the decision at the
+CLK edge just before RSTL falls, and samples each at the falling CLK edge as the counter does. It
+also prints the longest time that DOUT spends between 10 and 90 % of DVDD from the RST edge to the
+end of the count, and the number of counted bits that lie between those levels when sampled. Three
+project rows hold each case: 93 to 99 ones (``reset_count``), no bit between levels
+(``reset_dout_sampled``) and no stay between levels longer than 5 ns, the edge target of the output
+inverter (``reset_dout_edge``).
+
+RESULTS_RESET

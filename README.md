@@ -22,52 +22,82 @@ repeated instances a device, so that the offset of the channel is designed in ra
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice with the PDK's models, estimated wire
-loads and the PDK's computed junction areas. All come from the `signoff run signoff/modulator.toml` that
-`.ci/run` made in a clean clone of this repository at commit 2be7629, which ended SIGNOFF OPEN; the
-commits after it change documents only. After a run, the values
-of every corner are in `build/signoff/modulator/spec/values.csv`. No block is drawn yet, so no figure
-is extracted, and the model does not exist yet.
+The figures below come from ngspice with the PDK's models. OTA1 and the network of integrator 1 are
+drawn (see "Drawn integrator 1"): in every bench that holds them they are simulated from their
+extraction, marked "after extraction" below, while the bias, clock generator, DAC driver, integrator 2,
+comparator and output inverter are still schematics with estimated wire loads. Sign-off's own table
+calls every row "met on the schematic", because each bench holds some of those schematic blocks. All
+figures come from `signoff run signoff/modulator.toml` on this commit's tree (RESULTS_RUN), which ended
+SIGNOFF OPEN; after a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`.
+The model does not exist yet.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain, OTA1 DC gain over plus and minus 0.7 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.9) | ss_hot | schematic | `ota1_dc` |
-| integrator1_pm, worse of the two phases | at least 55 deg | 85.4 deg (85.4 to 94.1) | ff_cold | schematic | `integrator1_loop` |
+| ota1_gain, OTA1 DC gain over plus and minus 0.72 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.8) | ss_hot | after extraction | `ota1_dc` |
+| integrator1_pm, worse of the two phases | at least 55 deg | 84.6 deg (84.6 to 92.3) | ff_cold | after extraction | `integrator1_loop` |
 | integrator2_pm, worse of the two phases | at least 55 deg | 88.1 deg (88.1 to 92.6) | ff_cold | schematic | `integrator2_loop` |
-| cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.4 mV (8.2 to 16.4) | ff_cold | schematic | `integrator_start` |
-| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 90.9 ns (66.5 to 90.9) | ss_hot | schematic | `integrator1_settle` |
-| ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.74 mV | tt | schematic | `ota1_dc` |
-| ota1_offset_extracted (stretch) | at most 1.0 mV | not extracted (0.74 mV on the schematic) | tt | schematic | `ota1_dc` |
-| ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | schematic | `modulator_dc` |
-| function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 0 with TEST (64 ones) | tt | schematic | `modulator_transfer` |
-| power, AVDD and DVDD | at most 2.3 mW | 0.888 mW (0.785 to 0.999 over the corners) | tt | schematic | `modulator_dc` |
-| ota1_gain_span, project row | at least 0.69 V | 0.6995 V (0.6995 to 0.6998) | ss_cold | schematic | `ota1_dc` |
-| clock_gap, project row | 3 to 8 ns | 3.35 ns (3.35 to 5.45) | ff_cold | schematic | `integrator1_settle` |
+| cmfb_start, CM error 20 us after power-up | at most 50 mV | 15.6 mV (8.4 to 15.6) | ff_cold | after extraction | `integrator_start` |
+| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 116.4 ns (112.5 to 116.4) | ff_cold | after extraction | `integrator1_settle` |
+| ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.58 mV | tt | after extraction | `ota1_dc` |
+| ota1_offset_extracted (stretch) | at most 1.0 mV | 0.58 mV | tt | after extraction | `ota1_dc` |
+| ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | after extraction | `modulator_dc` |
+| function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 1 with TEST (65 ones against 64) | tt | after extraction | `modulator_transfer` |
+| power, AVDD and DVDD | at most 2.3 mW | 0.893 mW (0.789 to 1.004 over the corners) | tt | after extraction | `modulator_dc` |
+| ota1_gain_span, project row | at least 0.69 V | 0.7117 V (0.7117 to 0.7131) | ff_cold | after extraction | `ota1_dc` |
+| clock_gap, project row | 3 to 8 ns | 3.36 ns (3.36 to 5.49) | ff_cold | after extraction | `integrator1_settle` |
+| integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 90.8 ns (72.9 to 90.8) | ss_cold | after extraction | `integrator1_settle` |
+| near_zero_count, project row: count error at 0.495 V | at most 3 | 0 (96 ones) | tt | after extraction | `modulator_transfer` |
 | sndr, sfdr (stretch), model_match | see the specification | not built | | | |
 | logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | see the specification | not built | | | |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
-parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt. Further figures that the
-benches print at every corner include the OTA1 input and output common mode in the running integrator
-(1.07 to 1.22 V and 1.507 to 1.516 V), the crossover of each loop (12 to 49 MHz) and the settling
-overshoot (0 to 4.0 %). The sign-off run also plants the fault `ota1_short_top_sources` (OTA1's top
-sources drawn at the minimum length) in a copy of the project, and the ota1_gain row catches it.
+parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean +0.19 mV, worst
++1.48 mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
+the benches print at every corner include the OTA1 input and output common mode in the running
+integrator (1.07 to 1.22 V and 1.504 to 1.515 V), the crossover of each loop (12 to 45 MHz), the
+settling overshoot (3.2 to 8.3 %), and in the step from the edge of the swing, X1 kicked to -1.25 to
+-1.32 V with each output kept between 0.78 and 2.15 V. The sign-off run also plants the fault
+`ota1_short_top_sources` (OTA1's top sources drawn at the minimum length, in the schematic and the
+layout script) in a copy of the project, and the ota1_gain row catches it.
+
+The drawn integrator 1 is judged on its own by `signoff run signoff/integrator1.toml` (kind analog) in
+the same run of `.ci/run`, which ended SIGNOFF OPEN, with the same corners and its settling rows measured on the extraction of the whole integrator:
+
+| Check or row | Limit | Figure | Run |
+|---|---|---|---|
+| DRC, the kit's deck | no errors | no errors | `signoff run signoff/integrator1.toml` |
+| LVS against the schematics of integrator 1, OTA1 and the network | match | match (netgen: circuits match uniquely) | same |
+| Wiring capacitance from extraction | | 1641 fF over 36,530 um2 | same |
+| integrator1_settle, extracted whole | at most 220 ns | 116.4 ns (112.5 to 116.4) at ff_cold; open, see below | same |
+| integrator1_settle_edge, project row, extracted whole | at most 220 ns | 90.8 ns (72.9 to 90.8) at ss_cold; open, see below | same |
+| Planted fault `ci1_row_strip_short` | caught by LVS | caught: LVS fails on the patched copy | same |
+
+Both settling rows stay open there, listed in `signoff/pending`: kind analog counts a row after
+extraction only when every block of its bench is drawn, and the bias, clock generator, DAC driver and
+integrator 2 around it are not. `make rules` measures LU.b and the wide-metal spacing rules on the
+three GDS files: no violation in any of the three.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
 
 ## Use
 
-Two commands, from the repository root:
+From the repository root:
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the modulator for 128 cycles from reset at 0.5 V differential in, at the typical corner, and prints its ones count and power |
-| `make test` | The CI command: unit tests of the measurements, then `signoff run signoff/modulator.toml` |
+| `make layout` | Draws integrator 1, its two leaves and their parent, into `build/gds/` |
+| `make extracted` | Extracts the two leaves (`signoff extract`) and joins the fingers of each device into `build/merged/`, the netlists that sign-off simulates |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on the three GDS files |
+| `make plot` | Redraws `doc/integrator1_layout.png` |
+| `make test` | The CI command: unit tests, `make rules`, then `signoff run` of `signoff/integrator1.toml` and of `signoff/modulator.toml` |
+| `make crossings`, `make offset_sweep`, `make reset_sweep` | The runs outside CI that `doc/sweeps.rst` records |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice
-45 and the IHP SG13G2 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+45, the IHP SG13G2 PDK under `PDK_ROOT`, and Python with NumPy and KLayout's `klayout` package. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 ## Ports
 
@@ -98,33 +128,57 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
   benches ramp all sources up with AVDD from zero, because the clock generator's latches have no unique
   operating point, and release RST about five cycles after the ramp.
 
-The design review is in `doc/design_review.rst`, and the design failures met so far, with their causes
-and fixes, are in `doc/failures.rst`.
+## Drawn integrator 1
+
+`layout/integrator1.py` draws integrator 1 with klayout.db and the kit's PCells, by hand-placed
+coordinates and straight wires, as two leaves and the parent that places and wires them
+(`doc/integrator1_layout.png`, made by `make plot`):
+
+- `ota1`, 62 x 100 um: the input pair as a common-centroid array of its four and four segments (ABBA
+  over BAAB) with a dummy at each row end, the folding sinks the same way, the cascodes and top sources
+  mirrored about the pair's axis, a ptap ring round the NMOS and ntap rings round the PMOS, and substrate
+  ties beside every N+ area.
+- `integrator1_network`, 215 x 130 um: Ci1, Cs1 and the CMFB capacitors as one common-centroid array of
+  250 fF cap_cmim units in a ring of dummy units, the summing nodes on the top plates, and the switches
+  in rows beside the array.
+- `integrator1`, 281 x 130 um: the two leaves side by side.
+
+The drawn sizes agree with the schematics within LVS's 1 %. The leaves carry no wire estimates: their
+benches simulate the extraction. `cells/integrator1.spice` keeps none for the nets between the leaves
+either, because the parent's wires add only 0.2 to 0.3 fF to each beyond the leaves' own extraction,
+and sign-off's LVS refuses the ideal elements that an estimate would need. The modulator's benches
+simulate Magic's extraction of each leaf with the fingers of each schematic device joined into one
+device (`layout/merge_fingers.py`), every wiring capacitance kept, which takes 30 % less time than one
+device a finger (see the design failure notes).
+
+The design review is in `doc/design_review.rst`, the design failures met so far, with their causes
+and fixes, in `doc/failures.rst`, and the runs outside CI in `doc/sweeps.rst`.
 
 ## Benches and run times
 
 Core-minutes are ngspice's user CPU time under `/usr/bin/time` for a single run of the tt deck that
-sign-off writes, with the options the bench now holds. The wall times are those of the sign-off run named above, which ran up to eight
-single-threaded ngspice jobs at once on eight shared cores, so they overstate the core time.
+sign-off writes, with the options the bench now holds and both leaves of integrator 1 extracted. The
+wall times are those of the sign-off run named above, which ran four single-threaded ngspice jobs at
+once beside four of the runs outside CI on eight cores, so they overstate the core time.
 
 | Bench | Simulated | Core-minutes at tt | Wall minutes in the sign-off run |
 |---|---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | 5.7 | 6.4 to 7.3 (6.7 at tt) |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 6.7 to 7.1 at tt |
-| `integrator_start` | 25.6 us | not timed alone | 2.9 to 3.0 |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 1.1 to 1.3 |
-| `integrator1_settle` | 8 cycles | not timed alone | 0.7 to 0.8 |
+| `modulator_dc`, 128 counted cycles | 137 cycles | TDC_CORE | WALL_DC |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | WALL_TR |
+| `integrator_start` | 25.6 us | not timed alone | WALL_START |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | WALL_OTA |
+| `integrator1_settle` | 12.4 cycles | not timed alone | WALL_SETTLE |
 
-The 128-cycle figure depends on the host: before the 128-cycle benches took KLU and a 10 ns largest
-step, the deck ran in 5.4 minutes of wall time in a sign-off run on an earlier host, and took 6.6
-core-minutes on this one (see the design failure notes). The whole of `.ci/run` in a clean clone took 19 minutes, the planted fault included.
+The whole of `.ci/run` in a clean clone took CI_MINUTES minutes on eight cores, both planted faults
+included.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `modulator.spice` |
+| `layout/` | the script that draws integrator 1, the own rule checks, the finger merge of the extracted leaves and the plot script |
 | `benches/` | ngspice decks, the shared sources, and the measurements that read their tables |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | unit tests of the measurements, test cases and the planted faults |
-| `doc/` | design review and failure notes |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list |
+| `tests/` | unit tests of the measurements, the rule checks and the finger merge, test cases and the planted faults |
+| `doc/` | design review, failure notes, the runs outside CI and the layout plot |
