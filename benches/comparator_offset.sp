@@ -63,9 +63,10 @@ CDOUT dout 0 20f $ counter input
 * LOADS OF THE TOP LEVEL
 XWX2P inp 0 cparasitic c=15f $ estimate: X2 to the comparator, as in the top level
 XWX2N inn 0 cparasitic c=15f $ estimate, as XWX2P
+XWP1 p1 0 cparasitic c=60f $ estimate: the P1 wire of the top level, as in comparator_decide
 
-* Trapezoidal steps: with Gear, samples 127 and 187 of 200 stopped with "timestep too small" at a P1
-* edge (see the design failure notes).
+* Trapezoidal steps at reltol 1e-4. Without the wire load on P1, three runs of 400 stopped with
+* "timestep too small" at a P1 edge (see the design failure notes).
 .options method=trap reltol=1e-4
 .tran 0.05n {(5.45+4*steps)*period} 0 5n uic
 

@@ -226,3 +226,17 @@ the schematic and against Magic's capacitance. The whole ``modulator_dc`` deck a
 (6.6 core-minutes) with twelve other ngspice jobs on the eight cores, 10 % over the 6 core-minute
 target of the design review (R8). The target is left as it is, and the run time is recorded in the
 README.
+
+Time step of the comparator offset search
+-----------------------------------------
+The first ``make offset_sweep`` ran ``comparator_offset`` with Gear steps, as the other short benches.
+Samples 127 and 187 of 200 stopped with "timestep too small" at node ``p1``, at 58.02 and 8.02 clock
+periods, each within the rising edge of P1, when the comparator decides. A run of sample 187 cut to
+ten periods failed in the same place with Gear, also with the search's step-size function moved off
+that edge, and ran through with trapezoidal steps. With trapezoidal steps, sample 69 of the next 200
+stopped the same way at 64.02 periods. Each of these steps came where the search had brought the
+input near the trip point. The bench had no load on P1 beyond the comparator's own clock gate; with
+the 60 fF wire estimate that P1 carries in the top level (and in ``comparator_decide``), samples 69,
+127 and 187 all ran through with trapezoidal steps, and so did sample 187 cut to ten periods with
+Gear. Sample 1 moved by 29 uV between the Gear and the trapezoidal run, against a bracket of 7.8 uV.
+The bench now holds that load and takes trapezoidal steps, and the 200 samples were run again.

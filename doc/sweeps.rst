@@ -156,7 +156,38 @@ and no row was missed, so no case was added to the sign-off configuration.
 At the four corners of the sign-off configuration, ``make crossings`` also runs ``comparator_decide``
 alone (``--corner tt,ss_hot,ss_cold,ff_cold``, folder ``build/sweeps/comparator_corners``):
 
-RESULTS_COMPARATOR_CORNERS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision on +1 mV, D and DB
+     - Delay to D, DB
+     - Decision on -1 mV, D and DB
+     - Delay to D, DB
+   * - tt
+     - 1, 0
+     - 0.99, 1.27 ns
+     - 0, 1
+     - 1.37, 1.03 ns
+   * - ss_hot
+     - 1, 0
+     - 1.51, 1.96 ns
+     - 0, 1
+     - 2.12, 1.59 ns
+   * - ss_cold
+     - 1, 0
+     - 0.98, 1.30 ns
+     - 0, 1
+     - 1.41, 1.03 ns
+   * - ff_cold
+     - 1, 0
+     - 0.71, 0.90 ns
+     - 0, 1
+     - 0.98, 0.74 ns
+
+On 1 mV of either sign the comparator decides right at every corner, with D and DB at half the rail
+at most 2.12 ns after the P1 edge, against the 20 ns of the project row and the 236 ns phase. The
+crossings gave the same: at most 2.12 ns, at ``ss_hot_bcs``.
 
 Offset spreads
 --------------
@@ -220,7 +251,8 @@ the middle of the bracket between the highest input decided low and the lowest d
 decision that contradicts the others fails the run.
 
 P1, P2 and RSTL come from bench sources with the edges that the clock generator gives at tt into the
-loads of ``comparator_decide`` (P1 rising over 0.66 ns 9.7 ns after the CLK edge). With the generator
+loads of ``comparator_decide`` (P1 rising over 0.66 ns 9.7 ns after the CLK edge), and P1 carries the
+60 fF wire estimate of the top level. With the generator
 itself a sample took five times as long. The sign of the offset is that of the input at which D
 turns high: a comparator with an offset of +2 mV decides high above +2 mV. The nominal comparator
 (no mismatch) gives an offset of +0.004 mV and a hysteresis of -0.018 mV, which is below three steps
@@ -247,4 +279,97 @@ project rows hold each case: 93 to 99 ones (``reset_count``), no bit between lev
 (``reset_dout_sampled``) and no stay between levels longer than 5 ns, the edge target of the output
 inverter (``reset_dout_edge``).
 
-RESULTS_RESET
+``make reset_sweep`` ran the 16 edges at tt and the six nearest the window edges at ss_cold and
+ff_cold::
+
+    signoff sim benches/sweeps.toml -j 4 reset_sweep --corner tt --at rst_edge=6.0246,...,7.0246 \
+        --out build/sweeps/reset_tt
+    signoff sim benches/sweeps.toml -j 4 reset_sweep --corner ss_cold,ff_cold \
+        --at rst_edge=6.5041,6.5246,6.9980,7.0020,7.0082,7.0246 --out build/sweeps/reset_corners
+
+OTA1 and the network of integrator 1 were extracted. The place of the RST edge is given as the time
+from the last CLK rise to RST crossing half of AVDD, in a cycle of 488.3 ns whose CLK falls at
+244.1 ns. At tt, P1 is high from about 10 to 249 ns, P2 from 254 ns to 4.6 ns after the next CLK rise.
+"Edges" is the number of CLK rises after the RST edge up to the start of the count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``rst_edge``
+     - RST after the CLK rise
+     - Where
+     - Edges tt, ss_cold, ff_cold
+     - Ones tt, ss_cold, ff_cold
+   * - 6.0246
+     - 12.0 ns
+     - early phase 1
+     - 2
+     - 96
+   * - 6.25
+     - 122.1 ns
+     - middle of phase 1
+     - 2
+     - 96
+   * - 6.5041
+     - 246.1 ns
+     - CLK low, P1 still high
+     - 2, 2, 2
+     - 96, 96, 96
+   * - 6.5143
+     - 251.1 ns
+     - the gap
+     - 2
+     - 96
+   * - 6.5246
+     - 256.1 ns
+     - start of phase 2
+     - 2, 2, 2
+     - 96, 96, 96
+   * - 6.75
+     - 366.2 ns
+     - middle of phase 2 (the sign-off edge)
+     - 2
+     - 96
+   * - 6.9918 to 6.9980
+     - 484.3 to 487.3 ns
+     - the last 4 ns before CLK rises
+     - 2 (at 6.9980 also ss_cold and ff_cold: 2, 2)
+     - 96 (96, 96)
+   * - 7.0
+     - 488.3 ns
+     - at the CLK rise
+     - 2
+     - 96
+   * - 7.0020
+     - 1.0 ns
+     - CLK and P2 high: the window
+     - 1, 1, 1
+     - 96, 96, 96
+   * - 7.0041, 7.0061
+     - 2.0, 3.0 ns
+     - the window
+     - 1
+     - 96
+   * - 7.0082
+     - 4.0 ns
+     - the window's end
+     - 2, 1, 2
+     - 96, 96, 96
+   * - 7.0123
+     - 6.0 ns
+     - P2 low, early phase 1
+     - 2
+     - 96
+   * - 7.0246
+     - 12.0 ns
+     - early phase 1, one cycle on
+     - 2, 2, 2
+     - 96, 96, 96
+
+Every case counts 96 from its first counted decision, the ideal count, at every corner run. No
+counted bit of DOUT lay between 10 and 90 % of DVDD when sampled, and the longest time DOUT spent
+between those levels was its own edge: 0.44 ns at tt, 0.91 ns at ss_cold and 0.27 ns at ff_cold,
+against the 5 ns of the project row. An RST edge up to 3 ns after the CLK rise is taken in that same
+cycle at every corner; at 4 ns it is taken there at ss_cold, where P2 falls later, and one cycle later
+at tt and ff_cold. Either way the count starts at the decision that follows the fall of RSTL, so no
+case was mended or added to the sign-off configuration.
