@@ -255,10 +255,46 @@ loads of ``comparator_decide`` (P1 rising over 0.66 ns 9.7 ns after the CLK edge
 60 fF wire estimate of the top level. With the generator
 itself a sample took five times as long. The sign of the offset is that of the input at which D
 turns high: a comparator with an offset of +2 mV decides high above +2 mV. The nominal comparator
-(no mismatch) gives an offset of +0.004 mV and a hysteresis of -0.018 mV, which is below three steps
-of the bracket.
+(no mismatch, ``--samples 0``, folder ``build/sweeps/comparator_nominal``) gives an offset of
++0.005 mV and a hysteresis of -0.029 mV, under four widths of the bracket.
 
-RESULTS_COMPARATOR
+``make offset_sweep`` then ran::
+
+    signoff sim benches/sweeps.toml --schematic -j 4 comparator_offset --corner tt --out build/sweeps/comparator_offset
+
+on 200 fixed-seed mismatch samples at tt. Sample 77 stopped with "timestep too small" at node
+``p1`` at 62.02 clock periods, inside a P1 edge, so signoff reports the project row
+``comparator_offset_200`` as not measured. This is the third 200-sample run of the bench; the first
+two lost samples 127 and 187, and sample 69, in the same way (design failure notes, time step of the
+comparator offset search), and the bench was mended after each. The run stays as it is, with its miss
+listed here: the bench is outside CI, and the figures below come from the other 199 samples, read
+from their post logs with the same spread as ``post.py samples`` (which refuses a folder with a
+missing sample):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, 199 samples at tt
+     - Sigma
+     - Mean
+     - Worst sample
+     - Range
+   * - Offset
+     - 8.73 mV
+     - -0.05 mV
+     - -25.10 mV (sample 187)
+     - -25.10 to +17.84 mV
+   * - Hysteresis (trip after a low decision less trip after a high one)
+     - 0.008 mV
+     - -0.024 mV
+     - -0.061 mV (sample 186)
+     - -0.061 to +0.001 mV
+
+The sigma is under the 21 mV of the stretch row, a third of the 64 mV that the search reaches, and
+the worst sample lies within the search's plus or minus 128 mV. The bracket was 7.80 to 8.68 uV wide.
+Referred to the input of the modulator, the comparator's offset is divided by the gain of the two
+integrators, and the model will take it as a parameter (pending). Missed case: sample 77 of
+``comparator_offset``, timestep too small; not mended.
 
 Reset edge
 ----------
