@@ -27,8 +27,9 @@ drawn (see "Drawn integrator 1"): in every bench that holds them they are simula
 extraction, marked "after extraction" below, while the bias, clock generator, DAC driver, integrator 2,
 comparator and output inverter are still schematics with estimated wire loads. Sign-off's own table
 calls every row "met on the schematic", because each bench holds some of those schematic blocks. All
-figures come from `signoff run signoff/modulator.toml` on this commit's tree (RESULTS_RUN), which ended
-SIGNOFF OPEN; after a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`.
+figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in a clean clone of this
+repository at commit 92ae0df, with an empty HOME, which ended SIGNOFF OPEN; the commits after it change
+documents only; after a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`.
 The model does not exist yet.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
@@ -76,6 +77,17 @@ Both settling rows stay open there, listed in `signoff/pending`: kind analog cou
 extraction only when every block of its bench is drawn, and the bias, clock generator, DAC driver and
 integrator 2 around it are not. `make rules` measures LU.b and the wide-metal spacing rules on the
 three GDS files: no violation in any of the three.
+
+Three make targets run further cases outside CI, recorded with their commands in `doc/sweeps.rst`.
+They simulate OTA1 and the network extracted where marked, every other block as a schematic:
+
+| Run | Cases | Result |
+|---|---|---|
+| `make crossings`, leaves extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met; lowest OTA1 gain 79.8 dB (ss 3.0 V 125 C bcs), slowest settling 115.8 ns, 96 or 97 ones |
+| `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.12 ns from the P1 edge to D or DB |
+| `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
+| `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
+| `make reset_sweep`, leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the window edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case, DOUT never between levels when sampled |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
@@ -158,19 +170,21 @@ and fixes, in `doc/failures.rst`, and the runs outside CI in `doc/sweeps.rst`.
 
 Core-minutes are ngspice's user CPU time under `/usr/bin/time` for a single run of the tt deck that
 sign-off writes, with the options the bench now holds and both leaves of integrator 1 extracted. The
-wall times are those of the sign-off run named above, which ran four single-threaded ngspice jobs at
-once beside four of the runs outside CI on eight cores, so they overstate the core time.
+wall times are those of the clean-clone sign-off run named above, which ran up to eight
+single-threaded ngspice jobs at once on eight cores, so they overstate the core time. The
+core-minutes of `modulator_dc` come from a single run with twelve other ngspice jobs on the eight
+cores; it is over the 6 core-minutes that the design review (R8) set for a 128-cycle run.
 
 | Bench | Simulated | Core-minutes at tt | Wall minutes in the sign-off run |
 |---|---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | TDC_CORE | WALL_DC |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | WALL_TR |
-| `integrator_start` | 25.6 us | not timed alone | WALL_START |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | WALL_OTA |
-| `integrator1_settle` | 12.4 cycles | not timed alone | WALL_SETTLE |
+| `modulator_dc`, 128 counted cycles | 137 cycles | 6.6 | 5.5 to 6.2 (5.6 at tt) |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 5.6 to 5.8, three runs at tt |
+| `integrator_start` | 25.6 us | not timed alone | 2.2 to 2.4 |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 0.9 to 1.1 |
+| `integrator1_settle` | 12.4 cycles | not timed alone | about 0.9 |
 
-The whole of `.ci/run` in a clean clone took CI_MINUTES minutes on eight cores, both planted faults
-included.
+The whole of `.ci/run` in that clean clone took 18 minutes on eight cores (119 core-minutes), both
+sign-off runs and both planted faults included.
 
 ## Repository
 
