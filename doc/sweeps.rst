@@ -200,9 +200,11 @@ the same order, so a sample number draws the same mismatch in both, and the same
 inside the seventh phase 2 with the common-mode loops settled. D is held low, and the input takes X1
 to -0.14 V in the first cycle after reset (as in ``ota1_dc``) and to +0.14 V in the second. The
 offset is the virtual ground on the straight line through these two phase 2 samples, at zero output,
-as ``ota1_dc`` extrapolates its eleven samples from -0.7 to +0.7 V. The run is 9.2 clock periods
-against 22.2. At every crossing corner the nominal error curve of ``ota1_dc`` bends so little that
-the two fits differ by less than 0.1 uV.
+as ``ota1_dc`` extrapolates its eleven samples from -0.72 to +0.72 V. The run is 9.2 clock periods
+against 22.2. Without mismatch and with the extracted leaves, the two benches' offsets differ by 0.3 to
+1.0 uV at tt and at the four crossings (``ota1_offset`` at those corners with ``--samples 0``, folder
+``build/sweeps/ota1_offset_corners``, against ``ota1_dc`` in the crossings run and in the sign-off run
+of the README), against a sigma of about 670 uV.
 
 ``make offset_sweep`` ran::
 
