@@ -202,9 +202,13 @@ to -0.14 V in the first cycle after reset (as in ``ota1_dc``) and to +0.14 V in 
 offset is the virtual ground on the straight line through these two phase 2 samples, at zero output,
 as ``ota1_dc`` extrapolates its eleven samples from -0.72 to +0.72 V. The run is 9.2 clock periods
 against 22.2. Without mismatch and with the extracted leaves, the two benches' offsets differ by 0.3 to
-1.0 uV at tt and at the four crossings (``ota1_offset`` at those corners with ``--samples 0``, folder
-``build/sweeps/ota1_offset_corners``, against ``ota1_dc`` in the crossings run and in the sign-off run
-of the README), against a sigma of about 670 uV.
+1.0 uV at tt and at the four crossings, against a sigma of about 670 uV. That comparison ran, after
+``make extracted``::
+
+    signoff sim benches/sweeps.toml -j 4 ota1_offset --corner ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs,tt \
+        --samples 0 --out build/sweeps/ota1_offset_corners
+
+against ``ota1_dc`` in the crossings run and in the sign-off run of the README.
 
 ``make offset_sweep`` ran::
 
