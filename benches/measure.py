@@ -152,6 +152,7 @@ def zero_output_error(output, error):
     slope = (error[1] - error[0]) / (output[1] - output[0])
     return float(error[0] - output[0] * slope), float(1 / slope)
 
+
 def settling(time, value, start, stop, tolerance):
     """Time from start for value to stay within tolerance (a share of the step) of its value at stop,
     and the overshoot beyond that final value in percent of the step."""
@@ -280,6 +281,7 @@ def spread(values):
     return {"samples": array.size, "mean": float(array.mean()), "sigma": float(array.std(ddof=1)),
             "worst": float(array[worst]), "worst_sample": numbers[worst], "least": float(array.min()),
             "greatest": float(array.max())}
+
 
 # RESET AND OUTPUT LEVELS
 

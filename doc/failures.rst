@@ -240,3 +240,12 @@ the 60 fF wire estimate that P1 carries in the top level (and in ``comparator_de
 127 and 187 all ran through with trapezoidal steps, and so did sample 187 cut to ten periods with
 Gear. Sample 1 moved by 29 uV between the Gear and the trapezoidal run, against a bracket of 7.8 uV.
 The bench now holds that load and takes trapezoidal steps, and the 200 samples were run again.
+
+Extraction of a leaf with its own netlist
+-----------------------------------------
+Once ``signoff/modulator.toml`` named the joined netlists as the leaves' extractions, ``signoff
+extract`` on that file no longer wrote Magic's netlist: it checked the named file instead, and failed
+where the file did not exist yet ("there is no file build/merged/ota1.spice"), or, with the schematic
+named in its place, for holding no wiring capacitance. Magic's extraction of the two leaves now comes
+from a configuration that names only their layouts, ``layout/leaves.toml``, which ``make extracted``
+runs before the merge.

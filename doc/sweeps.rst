@@ -5,9 +5,9 @@ The sign-off configuration holds every row at the four corners of the locked lim
 ss_cold and ff_cold). Three make targets take the design further, outside CI: the shortest bench of
 each block at the crossings of the specification's ranges, the mismatch spread of the OTA1 and
 comparator offsets, and the release of RST at every point of the clock cycle. They run from the
-configuration ``benches/sweeps.toml``, which includes the locked limits, copies the library, the
-ngspice settings and the benches of the sign-off configuration, and adds the crossing corners, four
-benches and their project rows.
+configuration ``benches/sweeps.toml``, which includes the sign-off configuration whole (its library,
+drawn leaves, ngspice settings, benches and rows) and adds the crossing corners, four benches and
+their project rows.
 
 The crossings and the reset sweep simulate OTA1 and the network of integrator 1 from their extraction
 (``make extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs
@@ -196,9 +196,11 @@ OTA1
 ~~~~
 
 ``ota1_offset`` is ``ota1_dc`` cut to the cycles that the offset needs. It holds the same circuit in
-the same order, so a sample number draws the same mismatch in both, and the same reset, released
+the same order, so a sample number draws the same mismatch in both (samples 1 to 3 of both benches on
+the schematic at tt gave -0.213, -0.862 and -1.493 mV, equal within 0.5 uV; ``signoff sim
+benches/sweeps.toml --schematic ota1_dc --corner tt --samples 3`` against the 500-sample run below), and the same reset, released
 inside the seventh phase 2 with the common-mode loops settled. D is held low, and the input takes X1
-to -0.14 V in the first cycle after reset (as in ``ota1_dc``) and to +0.14 V in the second. The
+to -0.14 V in the first cycle after reset (``ota1_dc`` steps to -0.144 V) and to +0.14 V in the second. The
 offset is the virtual ground on the straight line through these two phase 2 samples, at zero output,
 as ``ota1_dc`` extrapolates its eleven samples from -0.72 to +0.72 V. The run is 9.2 clock periods
 against 22.2. Without mismatch and with the extracted leaves, the two benches' offsets differ by 0.3 to

@@ -230,6 +230,8 @@ def tap_column(cell, kind, x, y1, y2, rail_y):
 # OTA1
 
 def draw_ota1(layout):
+    # Every device takes its size from cells/ota1.spice, where the reason for it stands; LVS holds the
+    # two within 1 %. A dummy segment has the size of the segments beside it.
     top = layout.create_cell("ota1")
     width = 62.0
     axis = width / 2
@@ -402,6 +404,8 @@ def draw_ota1(layout):
 # NETWORK
 
 def draw_network(layout):
+    # Every switch and capacitor unit takes its size from cells/integrator1_network.spice and
+    # cells/sc_cmfb.spice, where the reason for it stands; LVS holds the two within 1 %.
     top = layout.create_cell("integrator1_network")
     width, height = 215.0, 130.0
     mid = height / 2
