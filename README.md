@@ -28,7 +28,7 @@ extraction, marked "after extraction" below, while the bias, clock generator, DA
 comparator and output inverter are still schematics with estimated wire loads. Sign-off's own table
 calls every row "met on the schematic", because each bench holds some of those schematic blocks. All
 figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in a clean clone of this
-repository at commit 92ae0df, with an empty HOME, which ended SIGNOFF OPEN; the commits after it change
+repository at commit 3634539, with an empty HOME, which ended SIGNOFF OPEN; the commits after it change
 documents only; after a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`.
 The model does not exist yet.
 
@@ -177,13 +177,13 @@ cores; it is over the 6 core-minutes that the design review (R8) set for a 128-c
 
 | Bench | Simulated | Core-minutes at tt | Wall minutes in the sign-off run |
 |---|---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | 6.6 | 5.5 to 6.2 (5.6 at tt) |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 5.6 to 5.8, three runs at tt |
-| `integrator_start` | 25.6 us | not timed alone | 2.2 to 2.4 |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 0.9 to 1.1 |
-| `integrator1_settle` | 12.4 cycles | not timed alone | about 0.9 |
+| `modulator_dc`, 128 counted cycles | 137 cycles | 6.6 | 6.2 to 6.9 (6.4 at tt) |
+| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 6.4 to 6.6, three runs at tt |
+| `integrator_start` | 25.6 us | not timed alone | 2.3 to 2.6 |
+| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 1.0 to 1.1 |
+| `integrator1_settle` | 12.4 cycles | not timed alone | about 0.9 to 1.1 |
 
-The whole of `.ci/run` in that clean clone took 18 minutes on eight cores (119 core-minutes), both
+The whole of `.ci/run` in that clean clone took 19 minutes on eight cores (128 core-minutes), both
 sign-off runs and both planted faults included.
 
 ## Repository
