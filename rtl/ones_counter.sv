@@ -15,7 +15,7 @@ module ones_counter (
 
   state_t                  state;
   logic [COUNT_BITS-1:0]   ones;
-  logic [COUNT_BITS-1:0]   cycle;     // cycles left in the window, or bits left to shift
+  logic [COUNT_BITS-1:0]   cycle;     // cycles or bits still to go after this one
   logic [COUNT_BITS-1:0]   shifter;
 
   // WINDOW AND SHIFT

@@ -1,0 +1,72 @@
+OTA2 in integrator 2's phase 2 network: transfer over the swing, reference step and noise
+.param step_at=20n $ the control block below assumes 20 ns
+.param fixture_l=1e12
+
+* SUPPLY AND REFERENCES
+* The references swap at step_at, which moves X2 by 1 V through Cd2.
+VAVDD avdd 0 {vdd}
+VVCM vcm_source 0 1.5
+RVCM vcm_source vcm 100
+VVREFP vrefp_source 0 PWL(0 2.0 {step_at} 2.0 {step_at+2n} 1.0)
+RVREFP vrefp_source vrefp 100
+VVREFN vrefn_source 0 PWL(0 1.0 {step_at} 1.0 {step_at+2n} 2.0)
+RVREFN vrefn_source vrefn 100
+XB avdd 0 iref vbp vbpc vbnc vbn vcmi bias
+IIREF avdd iref 10u $ the 10 uA into IREF of the port table
+
+* DC FIXTURE
+* Open above 1 Hz (1e12 H): the summing nodes follow the outputs less (VCM - VCMI) and less half of
+* DRIVE each, so the DC sweep of DRIVE walks X2 across its swing with the inputs at VCMI, and CMC
+* holds the output common mode at VCM.
+.subckt phase2_fixture outp outn sump sumn cmc vcm vcmi vbn drive
+BSP shiftp 0 V=v(outp)-v(vcm)+v(vcmi)+v(drive)/2
+BSN shiftn 0 V=v(outn)-v(vcm)+v(vcmi)-v(drive)/2
+LSP shiftp sump {fixture_l}
+LSN shiftn sumn {fixture_l}
+BCM hold 0 V=v(vbn)+10*((v(outp)+v(outn))/2-v(vcm))
+LCM hold cmc {fixture_l}
+.ends phase2_fixture
+VDRIVE drive 0 0
+
+* OTA2 INTEGRATING
+* The integrator's own network with every gate at its phase 2 level and D high, X1 at VCM, the
+* comparator held in its precharge state as the load, and the X2 wire estimate of the top level.
+* VNOISE is the input of .noise. Gate order: P1 P1B P1E P1EB P2 P2B P2E P2EB P2D P2DB P2ND P2NDB RSTI RSTIB.
+XA avdd 0 sumn sump_ota np nn cmc vbp vbpc vbnc ota2
+VNOISE sump sump_ota 0 AC 1
+XW avdd 0 vcm vcm vcm vrefp vrefn vcmi vbn
++ 0 avdd 0 avdd avdd 0 avdd 0 avdd 0 0 avdd 0 avdd np nn sump sumn cmc integrator2_network
+XWX2P np 0 cparasitic c=15f $ estimate: X2 to the comparator, as in the top level
+XWX2N nn 0 cparasitic c=15f $ estimate, as XWX2P
+XQ avdd 0 np nn 0 avdd d db comparator
+XF np nn sump sumn cmc vcm vcmi vbn drive phase2_fixture
+
+* OPERATING POINT
+* As in the loop benches: a 100 GOhm shunt on every node and a starting guess near the running levels.
+.options rshunt=1e11 reltol=1e-6
+.nodeset v(vbp)={vdd-1.15} v(vbpc)={vdd-1.6} v(vbnc)=1.42 v(vbn)=1.01 v(vcmi)={vdd/3}
++ v(xb.cm1)={vdd*5/6} v(xb.cm2)={vdd*4/6} v(xb.cm3)={vdd/2} v(xb.cm5)={vdd/6}
++ v(sump)={vdd/3} v(sumn)={vdd/3} v(np)=1.5 v(nn)=1.5 v(cmc)=1.01
+.nodeset v(xq.outp)={vdd} v(xq.outn)={vdd} v(xq.drainp)={vdd} v(xq.drainn)={vdd} v(xq.tail)=0
++ v(xq.set)=0 v(xq.clear)=0 v(xq.q)=0 v(xq.qb)={vdd} v(d)=0 v(db)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+* The spectrum is the first plot named noise, so it runs first.
+noise v(np,nn) vnoise dec 20 10 1g
+setplot noise1
+wrdata noise.txt onoise_spectrum inoise_spectrum
+* Each half of the sweep starts at the running point, so that it follows the same solution outwards.
+dc vdrive 0 2.6 0.05
+wrdata transfer_rising.txt v(np) v(nn) v(sump) v(sumn)
+dc vdrive 0 -2.6 -0.05
+wrdata transfer_falling.txt v(np) v(nn) v(sump) v(sumn)
+* The transient starts from the operating point and cannot take a step with 1e12 H in the
+* fixture. 1e6 H moves less than 1 pA in the 320 ns of the step.
+alterparam fixture_l=1e6
+reset
+option reltol=1e-4 method=gear
+tran 0.02n 320n 0 0.1n
+wrdata step.txt v(np) v(nn)
+.endc
