@@ -67,7 +67,7 @@ def run_bench(top, figure, sources, folder):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Runs the screening counter's Icarus benches and prints their figures.")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of ones_counter.sv")
     options = parser.parse_args(arguments)
 
