@@ -12,7 +12,7 @@ module modulator_model (
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam int  OTA_POINTS = 64;
+  localparam int  OTA_POINTS = 128;
   localparam int  FLICKER_SECTIONS = 16;
 
   // PARAMETERS
@@ -27,6 +27,7 @@ module modulator_model (
   real x1_limit = 10.0, x2_limit = 10.0;
   real tau1 = 0.0, tau2 = 0.0;     // closed-loop settling time constant in phase 2
   real slew1 = 1e12, slew2 = 1e12; // differential, V/s
+  real kick1 = 0.0, kick2 = 0.0;   // first move against the step, as a share of it
   real settle_time1 = 230e-9, settle_time2 = 230e-9;
   real comparator_offset = 0.0;    // added to X2 before the decision
   real comparator_hysteresis = 0.0;
@@ -79,10 +80,12 @@ module modulator_model (
     return $dist_normal(seed, 0, 1000000) * 1e-6;
   endfunction
 
-  // Linear settling with time constant tau after slewing at rate slew, for one phase of length t.
-  function automatic real settle(input real start, input real target, input real tau, input real slew,
-                                 input real t);
-    real step, slewing;
+  // The output is first kicked against the step through the capacitors, then slews at rate slew and
+  // settles linearly with time constant tau, for one phase of length t.
+  function automatic real settle(input real first, input real target, input real kick, input real tau,
+                                 input real slew, input real t);
+    real step, slewing, start;
+    start = first - kick * (target - first);
     step = target - start;
     if (tau <= 0.0) return target;
     slewing = (step > 0 ? step : -step) / slew - tau;
@@ -119,52 +122,51 @@ module modulator_model (
       while (!$feof(file)) begin
         found = $fscanf(file, "%s %f", name, value);
         if (found == 2) begin
-          case (name)
-            "vref": vref = value;
-            "period": period = value;
-            "temperature": temperature = value;
-            "cs1": cs1 = value;
-            "ci1": ci1 = value;
-            "cs2": cs2 = value;
-            "cd2": cd2 = value;
-            "ci2": ci2 = value;
-            "x1_limit": x1_limit = value;
-            "x2_limit": x2_limit = value;
-            "tau1": tau1 = value;
-            "tau2": tau2 = value;
-            "slew1": slew1 = value;
-            "slew2": slew2 = value;
-            "settle_time1": settle_time1 = value;
-            "settle_time2": settle_time2 = value;
-            "comparator_offset": comparator_offset = value;
-            "comparator_hysteresis": comparator_hysteresis = value;
-            "ota1_thermal": ota1_thermal = value;
-            "ota1_flicker": ota1_flicker = value;
-            "ota2_thermal": ota2_thermal = value;
-            "noise": noise = value;
-            "seed": seed = $rtoi(value);
-            "ota1_point", "ota2_point": begin
-              x_value = value;
-              found = $fscanf(file, "%f", value);
-              if (found != 1 || ota1_points == OTA_POINTS || ota2_points == OTA_POINTS) begin
-                $display("modulator_model: bad OTA point in %s", path);
-                $fatal(1);
-              end
-              if (name == "ota1_point") begin
-                ota1_output[ota1_points] = x_value;
-                ota1_sum[ota1_points] = value;
-                ota1_points++;
-              end else begin
-                ota2_output[ota2_points] = x_value;
-                ota2_sum[ota2_points] = value;
-                ota2_points++;
-              end
-            end
-            default: begin
-              $display("modulator_model: unknown parameter %s in %s", name, path);
+          if (name == "vref") vref = value;
+          else if (name == "period") period = value;
+          else if (name == "temperature") temperature = value;
+          else if (name == "cs1") cs1 = value;
+          else if (name == "ci1") ci1 = value;
+          else if (name == "cs2") cs2 = value;
+          else if (name == "cd2") cd2 = value;
+          else if (name == "ci2") ci2 = value;
+          else if (name == "x1_limit") x1_limit = value;
+          else if (name == "x2_limit") x2_limit = value;
+          else if (name == "tau1") tau1 = value;
+          else if (name == "tau2") tau2 = value;
+          else if (name == "slew1") slew1 = value;
+          else if (name == "slew2") slew2 = value;
+          else if (name == "kick1") kick1 = value;
+          else if (name == "kick2") kick2 = value;
+          else if (name == "settle_time1") settle_time1 = value;
+          else if (name == "settle_time2") settle_time2 = value;
+          else if (name == "comparator_offset") comparator_offset = value;
+          else if (name == "comparator_hysteresis") comparator_hysteresis = value;
+          else if (name == "ota1_thermal") ota1_thermal = value;
+          else if (name == "ota1_flicker") ota1_flicker = value;
+          else if (name == "ota2_thermal") ota2_thermal = value;
+          else if (name == "noise") noise = value;
+          else if (name == "seed") seed = $rtoi(value);
+          else if (name == "ota1_point" || name == "ota2_point") begin
+            x_value = value;
+            found = $fscanf(file, "%f", value);
+            if (found != 1 || ota1_points == OTA_POINTS || ota2_points == OTA_POINTS) begin
+              $display("modulator_model: bad OTA point in %s", path);
               $fatal(1);
             end
-          endcase
+            if (name == "ota1_point") begin
+              ota1_output[ota1_points] = x_value;
+              ota1_sum[ota1_points] = value;
+              ota1_points++;
+            end else begin
+              ota2_output[ota2_points] = x_value;
+              ota2_sum[ota2_points] = value;
+              ota2_points++;
+            end
+          end else begin
+            $display("modulator_model: unknown parameter %s in %s", name, path);
+            $fatal(1);
+          end
         end else if (found > 0) begin
           $display("modulator_model: unreadable line in %s", path);
           $fatal(1);
@@ -225,8 +227,8 @@ module modulator_model (
       x1_target = integrate(x1_start, sum1, cs1 / ci1 * (u + sampled_noise1 - v * vref), cs1 / ci1, ota1_noise, 1);
       x2_target = integrate(x2_start, sum2, cs2 / ci2 * (x1_start + sampled_noise2) - cd2 / ci2 * v * vref,
                             (cs2 + cd2) / ci2, ota2_noise, 2);
-      x1_state <= clip(settle(x1_start, x1_target, tau1, slew1, settle_time1), x1_limit);
-      x2_state <= clip(settle(x2_start, x2_target, tau2, slew2, settle_time2), x2_limit);
+      x1_state <= clip(settle(x1_start, x1_target, kick1, tau1, slew1, settle_time1), x1_limit);
+      x2_state <= clip(settle(x2_start, x2_target, kick2, tau2, slew2, settle_time2), x2_limit);
       sum1 = summing_node(1, x1_target) + ota1_noise;
       sum2 = summing_node(2, x2_target) + ota2_noise;
     end
