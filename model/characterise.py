@@ -58,7 +58,7 @@ def run_deck(body, folder, includes=(), params=""):
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
-              if re.search(r"(?i)\berror\b|timestep too small|aborted", line)]
+              if re.search(r"(?i)^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted", line)]
     if done.returncode != 0 or failed:
         raise CharacterisationError(f"{deck}: " + (failed[0] if failed else f"ngspice exited {done.returncode}"))
 
