@@ -3,7 +3,7 @@ DRAWN := signoff/integrator1.toml
 PYTHON := python3
 GDS := build/gds/ota1.gds build/gds/integrator1_network.gds build/gds/integrator1.gds
 
-.PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep
+.PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep model_runs datasheet_plots
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -59,3 +59,19 @@ offset_sweep:
 reset_sweep: extracted
 	$(SWEEP) reset_sweep --corner tt --at rst_edge=$(RST_EDGES_TT) --out build/sweeps/reset_tt
 	$(SWEEP) reset_sweep --corner ss_cold,ff_cold --at rst_edge=$(RST_EDGES_CORNERS) --out build/sweeps/reset_corners
+
+# MODEL AND TRANSFER RUNS FOR THE DATASHEET
+# SNDR against the tone's level at tt and at ss_hot (the lowest gain, the most OTA noise and the
+# hottest kT/C), the model's count against DC input, and four transistor runs beside it. record.py
+# copies the tables into doc/data.
+TRANSFER_POINTS := -0.9,-0.3,0.3,0.9
+
+model_runs: extracted
+	$(SWEEP) model_amplitude --corner tt,ss_hot --out build/sweeps/model_amplitude
+	$(SWEEP) model_counts --corner tt --out build/sweeps/model_counts
+	$(SWEEP) modulator_transfer --corner tt --samples 0 --at vin=$(TRANSFER_POINTS) --out build/sweeps/transfer_points
+	$(PYTHON) model/record.py build/sweeps doc/data
+
+datasheet_plots:
+	$(PYTHON) doc/plots.py build/sweeps doc/data doc
+

@@ -282,7 +282,7 @@ def parameters(folder, netlist, temperature, comparator=True):
                "slew1_v_per_us": ota1["slew"] * 1e-6, "slew2_v_per_us": ota2["slew"] * 1e-6,
                "ota1_white_nv": np.sqrt(ota1["white"]) * 1e9, "ota1_flicker_k": ota1["flicker"],
                "ota1_thermal_uv": ota1["thermal_rms"] * 1e6, "ota2_thermal_uv": ota2["thermal_rms"] * 1e6,
-               "unit_ff": unit * 1e15, "cs1_units": units["cs1"], "ci1_units": units["ci1"],
+               "unit_ff": unit * 1e15, **{f"{name}_units": count for name, count in units.items()},
                "comparator_offset_mv": comparator_figures["offset"] * 1e3,
                "comparator_hysteresis_mv": comparator_figures["hysteresis"] * 1e3}
     return values, points, figures

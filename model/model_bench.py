@@ -131,7 +131,20 @@ def amplitude(folder):
     return printed | figures
 
 
-BENCHES = {"sndr": sndr, "match": match, "amplitude": amplitude}
+def counts(folder):
+    """Ones in 128 cycles from reset against the DC input, noiseless as in model_match."""
+    params, figures, binary = prepared(folder, noise=False)
+    lines, printed = ["vin_v,model_ones,ideal_ones"], {}
+    for level in np.round(np.arange(-0.95, 0.951, 0.05), 3):
+        bits, _ = run_model(binary, params, folder, f"dc_{level:+.2f}", CYCLES, dc=float(level))
+        ideal = post.measure.ideal_count(float(level), CYCLES)
+        lines.append(f"{level:.3f},{int(bits.sum())},{ideal}")
+        printed["worst_count_error"] = max(printed.get("worst_count_error", 0), abs(int(bits.sum()) - ideal))
+    (folder / "model_counts.csv").write_text("\n".join(lines) + "\n")
+    return printed | figures
+
+
+BENCHES = {"sndr": sndr, "match": match, "amplitude": amplitude, "counts": counts}
 
 
 def main(argv):
