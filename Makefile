@@ -64,7 +64,7 @@ reset_sweep: extracted
 # SNDR against the tone's level at tt and at ss_hot (the lowest gain, the most OTA noise and the
 # hottest kT/C), the model's count against DC input, and four transistor runs beside it. record.py
 # copies the tables into doc/data.
-TRANSFER_POINTS := -0.9,-0.3,0.3,0.9
+TRANSFER_POINTS := -0.9,-0.6,-0.3,0,0.3,0.5,0.9
 
 model_runs: extracted
 	$(SWEEP) model_amplitude --corner tt,ss_hot --out build/sweeps/model_amplitude

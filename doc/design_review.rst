@@ -32,8 +32,9 @@ project that covers each case.
      - serious
      - Cs1/Ci1 = 0.25, with X1 entering integrator 2 through two units and the reference through one
        unit on Ci2 of two units. The bit stream is unchanged and X1 swings half as far.
-     - ``ota1_dc`` gain over plus and minus 0.7 V; ``modulator_transfer`` at -0.6 V. The peaks of X1
-       and X2 in the model are not built yet (pending).
+     - ``ota1_dc`` gain over plus and minus 0.7 V; ``modulator_transfer`` at -0.6 V; ``model_sndr``
+       prints ``x1_peak_v`` and ``x2_peak_v`` at -6 dBFS, and the model clips each integrator at the
+       output limit measured at its corner.
    * - R3
      - Stability checked in phase 2 only. In phase 1 the feedback factor rises to about 0.92 with a
        lighter load, and the crossover moves up.
@@ -50,7 +51,7 @@ project that covers each case.
        X2 = 0.5 V.
      - ``modulator_dc`` and ``modulator_transfer`` count from that decision. ``make reset_sweep``
        moves the RST edge through phase 1, the gap and phase 2 (Sweeps outside CI, Reset edge).
-       ``model_match`` is not built yet (pending).
+       The model starts the same way, and ``model_match`` compares its count with the transistors'.
    * - R5
      - The extracted phase-margin row would miss the top-plate switch, plate parasitics and wiring
        inside the loop.
@@ -86,8 +87,9 @@ project that covers each case.
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.
      - moderate
-     - The count rows at -0.6 V and 0 V keep their plus or minus 3. The model will take the
-       comparator's offset, and ``model_match`` runs at 0.5 V, where no decision falls on zero.
+     - The count rows at -0.6 V and 0 V keep their plus or minus 3. The model takes the
+       comparator's offset and hysteresis from a search at each corner, and ``model_match`` runs at
+       0.5 V, where no decision falls on zero.
      - ``modulator_transfer`` at -0.6 V and with TEST. The expected counts come from the loop
        equations in exact arithmetic, with a decision at zero taken as low.
    * - R10
@@ -97,8 +99,8 @@ project that covers each case.
      - moderate
      - ``ota1_dc`` walks X1 in 0.144 V steps from -0.72 V to +0.72 V and reports the smallest
        incremental gain over the ten steps. The walk ends 30 mV beyond 0.69 V because the drawn Ci1
-       carries about 32 fF of wiring in parallel, which lowers the step by 0.8 %. The model will take
-       the gain figure (pending).
+       carries about 32 fF of wiring in parallel, which lowers the step by 0.8 %. The model takes
+       OTA1's whole transfer over its swing from a DC sweep at each corner.
      - ``ota1_dc`` at every corner; the project row ``ota1_gain_span`` holds the walk to at least
        0.69 V on each side; unit tests with a gain that falls on either side.
    * - R11
@@ -125,5 +127,7 @@ project that covers each case.
      - moderate
      - The locked row stays. At 0.495 V the ideal loop counts 96 with three decisions from reset
        within 5 mV of zero (the nearest 1.25 mV), so an error of a few mV moves the count. The
-       transistors run there now, and the model will be compared there too.
-     - Project row ``near_zero_count``: ``modulator_transfer`` at 0.495 V at the typical corner.
+       transistors and the model are compared there in one run.
+     - Project rows ``near_zero_count`` (transistors against the ideal loop) and
+       ``model_match_near_zero`` (model against transistors): ``model_match`` at 0.495 V at the
+       typical corner.
