@@ -79,8 +79,9 @@ project that covers each case.
    * - R8
      - A circuit fault aimed at a 128-cycle row would add about 12 minutes to CI on two cores.
      - moderate
-     - The circuit fault aims at ``ota1_dc``, and every 128-cycle run stays within 6 core-minutes.
-     - The fault entry in the sign-off configuration; the README records the run times. With the
+     - The circuit faults aim at ``ota1_dc`` and ``model_sndr``, the logic fault at ``logic_bench``,
+       and every 128-cycle run stays within 6 core-minutes.
+     - The fault entries in the sign-off configuration; the README records the run times. With the
        extracted leaves of integrator 1, ``modulator_dc`` at tt took 6.6 core-minutes on a loaded host,
        over the target (design failure notes, run time with the extracted leaves).
    * - R9
