@@ -249,3 +249,40 @@ where the file did not exist yet ("there is no file build/merged/ota1.spice"), o
 named in its place, for holding no wiring capacitance. Magic's extraction of the two leaves now comes
 from a configuration that names only their layouts, ``layout/leaves.toml``, which ``make extracted``
 runs before the merge.
+
+DC sweep of OTA2 on a second solution
+-------------------------------------
+The model's DC sweep of OTA2 in its phase 2 network ran from -2.6 to +2.6 V of drive in one pass. At
+ss_hot X2 then stuck near +0.54 V for drives below -0.6 V, with the summing nodes at -0.7 V, which no
+running integrator can reach: the first point converged on a second solution of the network and the
+sweep followed it. Each sweep now starts at zero drive, where the operating point is the running one,
+and runs outwards in two halves. Both OTAs then reach about 2 V of differential swing on each side
+at every corner.
+
+Transient of the model's OTA decks
+----------------------------------
+The step response in the same deck stopped at its first step with "timestep too small", with 1e12 H
+in the fixture that holds the operating point. The deck now sets the fixture's inductance by a
+parameter and lowers it to 1e6 H with ``alterparam`` before the transient, which moves less than 1 pA
+in the 320 ns of the step.
+
+A deck title read as an error
+-----------------------------
+The model's transistor run failed although ngspice ran through: the characterisation flagged every
+log line that held the word "error", and the title of ``modulator_transfer`` ("ones-count error")
+is echoed in the log. The check now looks for ngspice's own forms only (a line that begins with
+"Error", "error:", "timestep too small", "simulation(s) aborted") besides the exit status.
+
+Parameter names in Icarus
+-------------------------
+The model first matched each parameter name of its file in a ``case`` on a string, which Icarus
+compiles and then stops on at run time ("%load/v error: Net arg not a signal?"). The names are now
+compared in an ``if`` chain.
+
+SFDR of the model against its stretch row
+-----------------------------------------
+The stretch row asks for 95 dB of SFDR. The model gives 93.7 to 96.3 dB over the four corners, and
+the largest in-band bin is never a harmonic: it is a peak of the shaped quantization noise near the
+band edge (7 to 8 kHz). The ideal second-order loop alone, over 65,536 samples with the same window,
+gave 93.3 dB on average and 1.6 dB of spread over twelve tones and phases. The row stays printed as
+unmet in the pending list. A longer record would lower each noise bin and is the first thing to try.
