@@ -142,6 +142,9 @@ def ota_step(table, step_at=STEP_AT):
         found = np.nonzero(left > share)[0]
         return float(time[found[-1]]) if found.size else step_at
 
+    tail = time >= time[-1] - 50e-9
+    if np.ptp(output[tail]) > 1e-4 * abs(step):
+        raise CharacterisationError("the output is still moving at the end of the step table")
     ten, one = last_above(0.1), last_above(0.01)
     if one <= ten:
         raise CharacterisationError("the output does not settle from 10 % to 1 %")
@@ -223,6 +226,8 @@ def capacitor_units(netlist):
             fields = line.lower().split()
             if len(fields) >= 4 and fields[0].startswith("x") and fields[3] == "cap_cmim":
                 size = {key: value for key, _, value in (f.partition("=") for f in fields[4:])}
+                if "m" in size:
+                    raise CharacterisationError(f"{cell}: a cap_cmim with m=, which counts one draw: {line.strip()}")
                 if size.get("w") != "12.9u" or size.get("l") != "12.9u":
                     raise CharacterisationError(f"{cell}: a cap_cmim of another size: {line.strip()}")
                 pairs.append(frozenset(fields[1:3]))

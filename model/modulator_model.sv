@@ -108,75 +108,87 @@ module modulator_model (
     return x;
   endfunction
 
+  // A token that is not exactly one number stops the run.
+  function automatic real number(input string token, input string path);
+    real result;
+    string tail;
+    if ($sscanf(token, "%f%s", result, tail) != 1) begin
+      $display("modulator_model: %s in %s is not a number", token, path);
+      $fatal(1);
+    end
+    return result;
+  endfunction
+
   // READ PARAMETERS
   initial begin : read_parameters
-    string path, name;
-    integer file, found, k;
-    real value, x_value;
+    string path, line, name, first, second, extra;
+    integer file, found, k, read;
     if ($value$plusargs("params=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) begin
         $display("modulator_model: cannot open %s", path);
         $fatal(1);
       end
-      while (!$feof(file)) begin
-        found = $fscanf(file, "%s %f", name, value);
-        if (found == 2) begin
-          if (name == "vref") vref = value;
-          else if (name == "period") period = value;
-          else if (name == "temperature") temperature = value;
-          else if (name == "cs1") cs1 = value;
-          else if (name == "ci1") ci1 = value;
-          else if (name == "cs2") cs2 = value;
-          else if (name == "cd2") cd2 = value;
-          else if (name == "ci2") ci2 = value;
-          else if (name == "x1_limit") x1_limit = value;
-          else if (name == "x2_limit") x2_limit = value;
-          else if (name == "tau1") tau1 = value;
-          else if (name == "tau2") tau2 = value;
-          else if (name == "slew1") slew1 = value;
-          else if (name == "slew2") slew2 = value;
-          else if (name == "kick1") kick1 = value;
-          else if (name == "kick2") kick2 = value;
-          else if (name == "settle_time1") settle_time1 = value;
-          else if (name == "settle_time2") settle_time2 = value;
-          else if (name == "comparator_offset") comparator_offset = value;
-          else if (name == "comparator_hysteresis") comparator_hysteresis = value;
-          else if (name == "ota1_thermal") ota1_thermal = value;
-          else if (name == "ota1_flicker") ota1_flicker = value;
-          else if (name == "ota2_thermal") ota2_thermal = value;
-          else if (name == "noise") noise = value;
-          else if (name == "seed") seed = $rtoi(value);
-          else if (name == "ota1_point" || name == "ota2_point") begin
-            x_value = value;
-            found = $fscanf(file, "%f", value);
-            if (found != 1 || ota1_points == OTA_POINTS || ota2_points == OTA_POINTS) begin
-              $display("modulator_model: bad OTA point in %s", path);
-              $fatal(1);
-            end
-            if (name == "ota1_point") begin
-              ota1_output[ota1_points] = x_value;
-              ota1_sum[ota1_points] = value;
-              ota1_points++;
-            end else begin
-              ota2_output[ota2_points] = x_value;
-              ota2_sum[ota2_points] = value;
-              ota2_points++;
-            end
-          end else begin
-            $display("modulator_model: unknown parameter %s in %s", name, path);
+
+      // One name and its value a line, or a name and two values for a point of an OTA table
+      read = 0;
+      while ($fgets(line, file)) begin
+        found = $sscanf(line, "%s %s %s %s", name, first, second, extra);
+        if (found <= 0) continue;
+        if (name == "vref" && found == 2) vref = number(first, path);
+        else if (name == "period" && found == 2) period = number(first, path);
+        else if (name == "temperature" && found == 2) temperature = number(first, path);
+        else if (name == "cs1" && found == 2) cs1 = number(first, path);
+        else if (name == "ci1" && found == 2) ci1 = number(first, path);
+        else if (name == "cs2" && found == 2) cs2 = number(first, path);
+        else if (name == "cd2" && found == 2) cd2 = number(first, path);
+        else if (name == "ci2" && found == 2) ci2 = number(first, path);
+        else if (name == "x1_limit" && found == 2) x1_limit = number(first, path);
+        else if (name == "x2_limit" && found == 2) x2_limit = number(first, path);
+        else if (name == "tau1" && found == 2) tau1 = number(first, path);
+        else if (name == "tau2" && found == 2) tau2 = number(first, path);
+        else if (name == "slew1" && found == 2) slew1 = number(first, path);
+        else if (name == "slew2" && found == 2) slew2 = number(first, path);
+        else if (name == "kick1" && found == 2) kick1 = number(first, path);
+        else if (name == "kick2" && found == 2) kick2 = number(first, path);
+        else if (name == "settle_time1" && found == 2) settle_time1 = number(first, path);
+        else if (name == "settle_time2" && found == 2) settle_time2 = number(first, path);
+        else if (name == "comparator_offset" && found == 2) comparator_offset = number(first, path);
+        else if (name == "comparator_hysteresis" && found == 2) comparator_hysteresis = number(first, path);
+        else if (name == "ota1_thermal" && found == 2) ota1_thermal = number(first, path);
+        else if (name == "ota1_flicker" && found == 2) ota1_flicker = number(first, path);
+        else if (name == "ota2_thermal" && found == 2) ota2_thermal = number(first, path);
+        else if (name == "noise" && found == 2) noise = number(first, path);
+        else if (name == "seed" && found == 2) seed = $rtoi(number(first, path));
+        else if ((name == "ota1_point" || name == "ota2_point") && found == 3) begin
+          if (ota1_points == OTA_POINTS || ota2_points == OTA_POINTS) begin
+            $display("modulator_model: more than %0d OTA points in %s", OTA_POINTS, path);
             $fatal(1);
           end
-        end else if (found > 0) begin
-          $display("modulator_model: unreadable line in %s", path);
+          if (name == "ota1_point") begin
+            ota1_output[ota1_points] = number(first, path);
+            ota1_sum[ota1_points] = number(second, path);
+            ota1_points++;
+          end else begin
+            ota2_output[ota2_points] = number(first, path);
+            ota2_sum[ota2_points] = number(second, path);
+            ota2_points++;
+          end
+        end else begin
+          $display("modulator_model: unknown parameter or garbled line in %s: %s", path, line);
           $fatal(1);
         end
+        read++;
+      end
+      if (read == 0) begin
+        $display("modulator_model: no parameter in %s", path);
+        $fatal(1);
       end
       $fclose(file);
     end
 
-    // Flicker noise as a sum of first-order sections with corners spread evenly in log frequency, 8
-    // a decade from 1 Hz: equal variances K ln(r) give K/f between the outer corners.
+    // Flicker noise as a sum of first-order sections with corners spread evenly in log frequency, 3
+    // a decade from 1 Hz to 100 kHz: equal variances K ln(r) give K/f between the outer corners.
     for (k = 0; k < FLICKER_SECTIONS; k++) begin
       flicker[k] = 0.0;
       flicker_pole[k] = $exp(-2.0 * 3.141592653589793 * (10.0 ** (k / 3.0)) * period);
