@@ -16,9 +16,10 @@ import post  # noqa: E402
 
 TONE_DBFS = -6.0
 TONE_HZ = 1e3
-# Twice the 65,536 samples at which the noise floor is first clean: each bin then holds half the noise,
-# so the shaped noise near the band edge stays below the spurs that SFDR is about.
-RECORD = 2 * spectrum.SAMPLES
+# Four times the 65,536 samples at which the noise floor is first clean. SFDR is about spurs, and at
+# 65,536 samples the largest in-band bin is a peak of the shaped noise near the band edge; each
+# doubling lowers those bins by 3 dB.
+RECORD = 4 * spectrum.SAMPLES
 SETTLING_CYCLES = 1024    # dropped ahead of the record
 CYCLES = 128
 SEED = 1

@@ -53,23 +53,28 @@ module modulator_model (
   assign x2 = x2_state;
   assign dout = decision;
 
-  // OTA transfer: the summing-node voltage that holds output x, interpolated and held at the table's ends
+  // OTA transfer: the summing-node voltage that holds output x, interpolated and held at the table's
+  // ends. The table is sorted by output, so a bisection finds the segment.
   function automatic real summing_node(input integer which, input real x);
-    integer i, points;
-    real x_low, x_high, s_low, s_high;
+    integer low, high, middle, points;
+    real x_low, x_high;
     points = which == 1 ? ota1_points : ota2_points;
     if (points == 0) return 0.0;
-    x_high = which == 1 ? ota1_output[0] : ota2_output[0];
-    s_high = which == 1 ? ota1_sum[0] : ota2_sum[0];
-    if (x <= x_high) return s_high;
-    for (i = 1; i < points; i++) begin
-      x_low = x_high;
-      s_low = s_high;
-      x_high = which == 1 ? ota1_output[i] : ota2_output[i];
-      s_high = which == 1 ? ota1_sum[i] : ota2_sum[i];
-      if (x <= x_high) return s_low + (s_high - s_low) * (x - x_low) / (x_high - x_low);
+    low = 0;
+    high = points - 1;
+    if (x <= (which == 1 ? ota1_output[0] : ota2_output[0]))
+      return which == 1 ? ota1_sum[0] : ota2_sum[0];
+    if (x >= (which == 1 ? ota1_output[high] : ota2_output[high]))
+      return which == 1 ? ota1_sum[high] : ota2_sum[high];
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (x < (which == 1 ? ota1_output[middle] : ota2_output[middle])) high = middle;
+      else low = middle;
     end
-    return s_high;
+    x_low = which == 1 ? ota1_output[low] : ota2_output[low];
+    x_high = which == 1 ? ota1_output[high] : ota2_output[high];
+    if (which == 1) return ota1_sum[low] + (ota1_sum[high] - ota1_sum[low]) * (x - x_low) / (x_high - x_low);
+    return ota2_sum[low] + (ota2_sum[high] - ota2_sum[low]) * (x - x_low) / (x_high - x_low);
   endfunction
 
   function automatic real clip(input real x, input real limit);
@@ -101,7 +106,7 @@ module modulator_model (
     real x, s;
     integer i;
     x = x_start + charge_in;
-    for (i = 0; i < 6; i++) begin
+    for (i = 0; i < 3; i++) begin
       s = summing_node(which, x) + s_noise;
       x = x_start - s_start + charge_in + (1.0 + ratio_total) * s;
     end

@@ -148,8 +148,6 @@ def transfer_run(folder):
     """One transistor run of modulator_transfer: its DC input from the deck, its counts from post.log."""
     deck = folder / "run.sp"
     vin = deck_parameter(deck, "vin")
-    if deck_parameter(deck, "test") != 0:
-        raise RecordError(f"{deck} asserts TEST, which is no transfer point")
     named = re.search(r"_vin_([-+0-9.eE]+)$", folder.name)
     if named and number(named.group(1), float, f"{folder} name") != vin:
         raise RecordError(f"{folder} is named for vin {named.group(1)}, but its deck sets {vin}")
@@ -166,21 +164,26 @@ def transfer_run(folder):
 
 
 def transfer_runs(path, corner="tt"):
+    """Rows of the runs with TEST low, and the folders of the runs with TEST asserted, which hold the
+    input at zero whatever vin is."""
     if not Path(path).is_dir():
         raise RecordError(f"{path} does not exist")
     folders = sorted(folder for folder in Path(path).iterdir() if folder.is_dir())
-    if not folders:
-        raise RecordError(f"{path} holds no runs")
-    rows = []
+    rows, tested = [], []
     for folder in folders:
+        if deck_parameter(folder / "run.sp", "test") != 0:
+            tested.append(folder)
+            continue
         found, row = transfer_run(folder)
         if found != corner:
             raise RecordError(f"{folder} ran at {found}, the table holds {corner} only")
         rows.append(row)
+    if not rows:
+        raise RecordError(f"{path} holds no runs with TEST low")
     levels = [row["vin_v"] for row in rows]
     if len(set(levels)) != len(levels):
         raise RecordError(f"{path} holds two runs at the same vin")
-    return sorted(rows, key=lambda row: row["vin_v"])
+    return sorted(rows, key=lambda row: row["vin_v"]), tested
 
 
 # WRITING
@@ -202,7 +205,7 @@ def table_text(source, about, columns, rows):
 
 
 def tables(sweeps):
-    """The text of each file of doc/data, by name."""
+    """The text of each file of doc/data by name, and the transfer runs left out."""
     texts = {}
     for corner in ("tt", "ss_hot"):
         source = amplitude_source(sweeps, corner)
@@ -221,9 +224,9 @@ def tables(sweeps):
     source = transfer_source(sweeps)
     about = ("ones in 128 cycles from reset against the DC input, from transistors at tt with OTA1 and "
              "integrator 1's network extracted, and the ideal loop's count")
-    texts["transistor_counts_tt.csv"] = table_text(source, about, TRANSISTOR_COUNT_COLUMNS,
-                                                   transfer_runs(source))
-    return texts
+    rows, tested = transfer_runs(source)
+    texts["transistor_counts_tt.csv"] = table_text(source, about, TRANSISTOR_COUNT_COLUMNS, rows)
+    return texts, tested
 
 
 def write_tables(texts, folder):
@@ -251,10 +254,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        write_tables(tables(args.sweeps), args.out)
+        texts, tested = tables(args.sweeps)
+        write_tables(texts, args.out)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
+    for folder in tested:
+        print(f"record: {shown(folder)} asserts TEST, left out of transistor_counts_tt.csv")
     return 0
 
 

@@ -18,11 +18,12 @@ RUNS = {-0.6: (26, 26), 0.0: (64, 64), 0.5: (97, 96)}
 
 DECK = """\
 * run at tt, 3.3 V, 27 C
-.param test=0
+.param test={test}
 .param vin={vin}
 .include cells.spice
 .param vin=-0.6 test=0
 VINP inp_source 0 PWL(0 0 {{ramp}} {{1.5+vin/2}})
+.param test={test}
 .param vin={vin}
 .end
 """
@@ -42,10 +43,10 @@ def make_sweeps(root):
     return root
 
 
-def make_run(root, name, vin, ones, expected, corner="tt"):
-    folder = root / "transfer_points/spec/modulator_transfer" / f"{corner}_test_0_vin_{name}"
+def make_run(root, name, vin, ones, expected, corner="tt", test=0):
+    folder = root / "transfer_points/spec/modulator_transfer" / f"{corner}_test_{test}_vin_{name}"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(DECK.format(vin=vin).replace("tt", corner, 1))
+    (folder / "run.sp").write_text(DECK.format(vin=vin, test=test).replace("tt", corner, 1))
     (folder / "cells.spice").write_text(CELLS)
     (folder / "post.log").write_text(f"ones = {ones}\nexpected_ones = {expected}\ncount_error = {abs(ones - expected)}\n")
     return folder
@@ -100,6 +101,14 @@ def test_vin_comes_from_the_last_definition_in_the_deck(sweeps):
     assert record.deck_parameter(run / "run.sp", "test") == 0
 
 
+def test_runs_with_test_asserted_are_left_out(sweeps, tmp_path, capsys):
+    make_run(sweeps, "0.5", 0.5, 65, 64, test=1)
+    out = tmp_path / "data"
+    assert record.main([str(sweeps), str(out)]) == 0
+    assert body(out / "transistor_counts_tt.csv")[-1] == "0.5,97,96"
+    assert "tt_test_1_vin_0.5 asserts TEST" in capsys.readouterr().out
+
+
 def test_command_line(sweeps, tmp_path):
     out = tmp_path / "data"
     done = subprocess.run([sys.executable, str(MODEL / "record.py"), str(sweeps), str(out)],
@@ -111,13 +120,19 @@ def test_command_line(sweeps, tmp_path):
 # FAILURES
 def fails(sweeps, out, message):
     with pytest.raises(RecordError, match=message):
-        record.write_tables(record.tables(sweeps), out)
+        record.write_tables(record.tables(sweeps)[0], out)
     assert not out.exists() or not any(out.iterdir())
 
 
 def test_missing_table_fails(sweeps, tmp_path):
     (sweeps / "model_amplitude/spec/model_amplitude/ss_hot/sndr_amplitude.csv").unlink()
     fails(sweeps, tmp_path / "data", "cannot read")
+
+
+def test_only_runs_with_test_asserted_fail(sweeps, tmp_path):
+    for run in (sweeps / "transfer_points/spec/modulator_transfer").iterdir():
+        (run / "run.sp").write_text((run / "run.sp").read_text() + ".param test=1\n")
+    fails(sweeps, tmp_path / "data", "no runs with TEST low")
 
 
 def test_missing_post_log_fails(sweeps, tmp_path):
