@@ -69,7 +69,7 @@ TRANSFER_POINTS := -0.9,-0.6,-0.3,0,0.3,0.5,0.9
 model_runs: extracted
 	$(SWEEP) model_amplitude --corner tt,ss_hot --out build/sweeps/model_amplitude
 	$(SWEEP) model_counts --corner tt --out build/sweeps/model_counts
-	$(SWEEP) modulator_transfer --corner tt --samples 0 --at vin=$(TRANSFER_POINTS) --out build/sweeps/transfer_points
+	$(SWEEP) modulator_transfer --corner tt --samples 0 --at vin=$(TRANSFER_POINTS) --at test=0 --out build/sweeps/transfer_points
 	$(PYTHON) model/record.py build/sweeps doc/data
 
 datasheet_plots:

@@ -281,8 +281,23 @@ compared in an ``if`` chain.
 
 SFDR of the model against its stretch row
 -----------------------------------------
-The stretch row asks for 95 dB of SFDR. The model gives 93.7 to 96.3 dB over the four corners, and
-the largest in-band bin is never a harmonic: it is a peak of the shaped quantization noise near the
-band edge (7 to 8 kHz). The ideal second-order loop alone, over 65,536 samples with the same window,
-gave 93.3 dB on average and 1.6 dB of spread over twelve tones and phases. The row stays printed as
-unmet in the pending list. A longer record would lower each noise bin and is the first thing to try.
+The stretch row asks for 95 dB of SFDR. In every run of the model the largest in-band bin is not a
+harmonic but a peak of the shaped quantization and circuit noise near the band edge (7.3 to 7.9
+kHz). The ideal second-order loop alone, over 65,536 samples, gave 93.3 dB on average and 1.6 dB of
+spread over twelve tones and phases. Each doubling of the record lowers every noise bin by 3 dB, so
+we made three attempts with longer records, all at the four corners:
+
+* 65,536 samples: 93.7 dB at tt, 94.0 to 96.3 dB at the others;
+* 131,072 samples: 94.3 dB at tt, 95.0 to 95.3 dB at the others;
+* 262,144 samples: 94.8 dB at tt, 97.6 to 98.4 dB at the others.
+
+The ideal loop over 262,144 samples gives 100.2 dB, with its largest bin again a noise peak (7.3 kHz).
+The model's circuit noise (kT/C and OTA1) raises the in-band floor by about 2 dB over quantization
+alone, and at tt a noise peak stays above -101 dBFS. ``model_sndr`` keeps the 262,144-sample record,
+and the row stays printed as unmet in the pending list with its best figure.
+
+Run time of the model
+---------------------
+The first model took 263 s for 262,144 cycles at tt in Icarus, almost all of it in a linear search
+of the OTA tables (about 100 points, six iterations of the charge equation, both integrators). A
+bisection and three iterations gave the same bits over 16,384 cycles in 2.6 s instead of 14.5 s.
