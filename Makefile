@@ -3,7 +3,7 @@ DRAWN := signoff/integrator1.toml
 PYTHON := python3
 GDS := build/gds/ota1.gds build/gds/integrator1_network.gds build/gds/integrator1.gds
 
-.PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep model_runs datasheet_plots
+.PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep model_runs datasheet_plots datasheet_table
 
 sim:
 	signoff sim $(CONFIG) modulator_dc --corner tt
@@ -74,4 +74,9 @@ model_runs: extracted
 
 datasheet_plots:
 	$(PYTHON) doc/plots.py build/sweeps doc/data doc
+
+# The datasheet's figure table from the values of the last `make test`
+datasheet_table:
+	$(PYTHON) doc/figures.py doc/figures.inc signoff/modulator.toml=build/signoff/modulator/spec/values.csv \
+		signoff/integrator1.toml=build/signoff/integrator1/spec/values.csv
 
