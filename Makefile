@@ -62,7 +62,7 @@ reset_sweep: extracted
 
 # MODEL AND TRANSFER RUNS FOR THE DATASHEET
 # SNDR against the tone's level at tt and at ss_hot (the lowest gain, the most OTA noise and the
-# hottest kT/C), the model's count against DC input, and four transistor runs beside it. record.py
+# hottest kT/C), the model's count against DC input, and seven transistor runs beside it. record.py
 # copies the tables into doc/data.
 TRANSFER_POINTS := -0.9,-0.6,-0.3,0,0.3,0.5,0.9
 

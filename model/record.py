@@ -50,7 +50,8 @@ def read_lines(path):
 def read_table(path, columns):
     """Rows of a CSV file as dicts of the named columns, numbers only. Lines that begin with # are
     comments, other columns are dropped."""
-    lines = [(number, line) for number, line in enumerate(read_lines(path), 1) if not line.startswith("#")]
+    lines = [(line_number, line) for line_number, line in enumerate(read_lines(path), 1)
+             if not line.startswith("#")]
     if not lines:
         raise RecordError(f"{path} holds no header")
     header = [name.strip() for name in lines[0][1].split(",")]
@@ -210,7 +211,7 @@ def tables(sweeps):
     for corner in ("tt", "ss_hot"):
         source = amplitude_source(sweeps, corner)
         about = (f"SNDR, SFDR and in-band noise of the real-number model at {corner} against the level of "
-                 f"a tone near 1 kHz, from a 65,536-point record in the 8 kHz band")
+                 "a tone near 1 kHz, in the 8 kHz band")
         texts[f"sndr_amplitude_{corner}.csv"] = table_text(source, about, AMPLITUDE_COLUMNS,
                                                            read_table(source, AMPLITUDE_COLUMNS))
 

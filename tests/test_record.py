@@ -9,9 +9,10 @@ sys.path.insert(0, str(MODEL))
 import record  # noqa: E402
 from record import RecordError  # noqa: E402
 
+AMPLITUDE_HEADER = "level_dbfs,signal_dbfs,sndr_db,sfdr_db,noise_uv\n"
 AMPLITUDE = {
-    "tt": "level_dbfs,signal_dbfs,sndr_db,sfdr_db,noise_uv\n-80,-80.012,5.361,14.204,37.912\n-6,-6.004,81.733,93.701,39.110\n",
-    "ss_hot": "level_dbfs,signal_dbfs,sndr_db,sfdr_db,noise_uv\n-80,-80.020,4.902,13.850,40.125\n-6,-6.010,80.977,94.012,42.683\n",
+    "tt": AMPLITUDE_HEADER + "-80,-80.012,5.361,14.204,37.912\n-6,-6.004,81.733,93.701,39.110\n",
+    "ss_hot": AMPLITUDE_HEADER + "-80,-80.020,4.902,13.850,40.125\n-6,-6.010,80.977,94.012,42.683\n",
 }
 COUNTS = "vin_v,model_ones,ideal_ones\n-0.600,26,26\n0.000,64,64\n0.500,96,96\n"
 RUNS = {-0.6: (26, 26), 0.0: (64, 64), 0.5: (97, 96)}
@@ -48,7 +49,8 @@ def make_run(root, name, vin, ones, expected, corner="tt", test=0):
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(DECK.format(vin=vin, test=test).replace("tt", corner, 1))
     (folder / "cells.spice").write_text(CELLS)
-    (folder / "post.log").write_text(f"ones = {ones}\nexpected_ones = {expected}\ncount_error = {abs(ones - expected)}\n")
+    error = abs(ones - expected)
+    (folder / "post.log").write_text(f"ones = {ones}\nexpected_ones = {expected}\ncount_error = {error}\n")
     return folder
 
 
@@ -71,7 +73,8 @@ def test_tables_of_known_runs(sweeps, tmp_path):
     assert sorted(path.name for path in out.iterdir()) == [
         "model_counts_tt.csv", "sndr_amplitude_ss_hot.csv", "sndr_amplitude_tt.csv", "transistor_counts_tt.csv"]
     assert body(out / "sndr_amplitude_tt.csv") == [
-        "level_dbfs,signal_dbfs,sndr_db,sfdr_db,noise_uv", "-80,-80.012,5.361,14.204,37.912", "-6,-6.004,81.733,93.701,39.11"]
+        "level_dbfs,signal_dbfs,sndr_db,sfdr_db,noise_uv", "-80,-80.012,5.361,14.204,37.912",
+        "-6,-6.004,81.733,93.701,39.11"]
     assert body(out / "sndr_amplitude_ss_hot.csv")[2] == "-6,-6.01,80.977,94.012,42.683"
     assert body(out / "model_counts_tt.csv") == ["vin_v,model_ones,ideal_ones", "-0.6,26,26", "0,64,64", "0.5,96,96"]
     assert body(out / "transistor_counts_tt.csv") == [
@@ -141,8 +144,8 @@ def test_missing_post_log_fails(sweeps, tmp_path):
     fails(sweeps, tmp_path / "data", "cannot read .*post.log")
 
 
-@pytest.mark.parametrize("row", ["-6,-6.004,81.7x3,93.701,39.110", "-6,-6.004,81.733,93.701", "-6,-6.004,nan,93.701,39.110",
-                                 "-6,-6.004,,93.701,39.110", ""])
+@pytest.mark.parametrize("row", ["-6,-6.004,81.7x3,93.701,39.110", "-6,-6.004,81.733,93.701",
+                                 "-6,-6.004,nan,93.701,39.110", "-6,-6.004,,93.701,39.110", ""])
 def test_garbled_row_fails(sweeps, tmp_path, row):
     (sweeps / "model_amplitude/spec/model_amplitude/tt/sndr_amplitude.csv").write_text(AMPLITUDE["tt"] + row + "\n")
     fails(sweeps, tmp_path / "data", "line 4")
@@ -160,7 +163,8 @@ def test_missing_column_fails(sweeps, tmp_path):
 
 
 def test_wrong_ideal_count_fails(sweeps, tmp_path):
-    (sweeps / "model_counts/spec/model_counts/tt/model_counts.csv").write_text(COUNTS.replace("0.500,96,96", "0.500,96,95"))
+    table = sweeps / "model_counts/spec/model_counts/tt/model_counts.csv"
+    table.write_text(COUNTS.replace("0.500,96,96", "0.500,96,95"))
     fails(sweeps, tmp_path / "data", "loop equations give 96")
 
 
