@@ -105,9 +105,14 @@ From the repository root:
 | `make plot` | Redraws `doc/integrator1_layout.png` |
 | `make test` | The CI command: unit tests, `make rules`, then `signoff run` of `signoff/integrator1.toml` and of `signoff/modulator.toml` |
 | `make crossings`, `make offset_sweep`, `make reset_sweep` | The runs outside CI that `doc/sweeps.rst` records |
+| `make model_runs` | SNDR of the model against the tone's level at tt and ss_hot, the model's count against DC input and seven transistor runs beside it, recorded into `doc/data` by `model/record.py` |
+| `make datasheet_plots` | Redraws the spectrum, SNDR and count plots of `doc/datasheet.rst` from those runs (`doc/plots.py`, needs matplotlib) |
+| `make datasheet_table` | Writes `doc/figures.inc`, the datasheet's figure table, from the values of the last `make test` (`doc/figures.py`) |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice
-45, the IHP SG13G2 PDK under `PDK_ROOT`, and Python with NumPy and KLayout's `klayout` package. Only a
+45, the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME`, and Python with NumPy and KLayout's `klayout` package (and matplotlib for the
+plots). Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
@@ -116,7 +121,7 @@ failed is on the pending list.
 | Port | Direction | Rail | Function |
 |---|---|---|---|
 | AVDD | supply | 3.0 to 3.6 V | analog supply |
-| DVDD | supply | 1.08 to 1.32 V | output inverter supply |
+| DVDD | supply | 1.08 to 1.32 V | output inverter and screening counter supply |
 | VSS | ground | 0 V | common ground |
 | INP, INN | input | analog | signal around VCM, plus or minus 1 V differential full scale |
 | VCM | input | analog | 1.5 V common mode |
@@ -166,6 +171,43 @@ device a finger (see the design failure notes).
 The design review is in `doc/design_review.rst`, the design failures met so far, with their causes
 and fixes, in `doc/failures.rst`, and the runs outside CI in `doc/sweeps.rst`.
 
+## Model
+
+`model/modulator_model.sv` is the loop in real numbers, one decision and one integration a clock.
+Each integrator moves the charge of its capacitors onto its summing node, and the OTA holds that node
+at the voltage its measured transfer needs for the output, so finite gain, its change over the swing
+and the offset come in together. Each step is then kicked against itself, slews and settles in the
+230 ns that the clock leaves, and each output is clipped at its OTA's limit. The comparator decides
+with its offset and hysteresis. kT/C of Cs1 and Cs2, and OTA1's and OTA2's thermal noise and OTA1's
+flicker noise enter as seeded random samples. It starts from reset as the circuit does.
+
+`model_sndr` and `model_match` are command benches (`model/model_bench.py`). Each first runs the
+blocks at the corner through sign-off's models and netlists (`model/characterise.py`):
+
+- OTA1 and OTA2 in their integrator's phase 2 network with every gate held (`model/ota1_phase2.sp`,
+  `model/ota2_phase2.sp`): a DC sweep of the output across its swing, the step of the largest
+  reference change, and .noise referred to the OTA's input;
+- one cap_cmim unit (`model/unit_capacitor.sp`), with the units of each capacitor counted in the
+  simulated netlist;
+- the comparator's offset and hysteresis by two binary searches (`benches/comparator_offset.sp`).
+
+The noise figures are estimates: ngspice has no periodic noise analysis, so the white floor is
+taken through pi/2 of the network's bandwidth and the flicker coefficient is fitted over the band.
+`model_sndr` then runs the model with a -6 dBFS tone near 1 kHz over 262,144 samples and measures
+it with `model/spectrum.py` (7-term Blackman-Harris window). `model_match` runs the same 128-cycle
+transistor deck as `modulator_transfer` and the model, noiseless as the transistors are in a
+transient, on the same DC input.
+
+## Screening counter
+
+`rtl/ones_counter.sv` counts the ones of DOUT over 256 or 4096 cycles chosen by `window_4096` at
+`start`, then shifts the 13-bit count out MSB first with `serial_valid` high. `tb/ones_counter_tb.sv`
+feeds it from the model at seven inputs in both windows, changes the window pin between and inside
+windows, pulses start while busy and resets it in a window and in a shift, and compares every word
+with its own count. `tb/ones_counter_reset_tb.sv` counts outputs left unknown after reset. `flow/`
+takes the counter through the PDK's stock OpenROAD flow with the slow and fast corners, and reads the
+router's violations and the slack of each corner with a 5 % derate from OpenSTA on the final layout.
+
 ## Benches and run times
 
 Core-minutes are ngspice's user CPU time under `/usr/bin/time` for a single run of the tt deck that
@@ -191,8 +233,11 @@ sign-off runs and both planted faults included.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `modulator.spice` |
+| `model/` | the real-number SystemVerilog model, its run bench, the decks and measurements that characterise it from the blocks, the spectrum measurement and the command benches `model_sndr` and `model_match` |
+| `rtl/`, `tb/` | the screening counter, its self-checking bench around the model, its reset test and the command bench `logic_bench` |
+| `flow/` | the OpenROAD flow script of the counter and its configuration, the command bench `logic_flow` |
 | `layout/` | the script that draws integrator 1, the own rule checks, the finger merge of the extracted leaves and the plot script |
 | `benches/` | ngspice decks, the shared sources, and the measurements that read their tables |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list |
-| `tests/` | unit tests of the measurements, the rule checks and the finger merge, test cases and the planted faults |
-| `doc/` | design review, failure notes, the runs outside CI and the layout plot |
+| `tests/` | unit tests of the measurements, the model, the logic bench, the flow's report reading, the rule checks and the finger merge, test cases and the four planted faults |
+| `doc/` | datasheet with its plots, recorded tables and the generators of both, design review, failure notes, the runs outside CI and the layout plot |
