@@ -82,8 +82,9 @@ project that covers each case.
      - The circuit faults aim at ``ota1_dc`` and ``model_sndr``, the logic fault at ``logic_bench``,
        and every 128-cycle run stays within 6 core-minutes.
      - The fault entries in the sign-off configuration; the README records the run times. With the
-       extracted leaves of integrator 1, ``modulator_dc`` at tt took 6.6 core-minutes on a loaded host,
-       over the target (design failure notes, run time with the extracted leaves).
+       extracted leaves of integrator 1, ``modulator_dc`` takes 5.52 core-minutes at tt and 6.04 at
+       ss_cold timed alone, just over the target at ss_cold (pending list). The whole of CI took 22
+       minutes and 134 core-minutes with the model, the counter and its flow.
    * - R9
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.

@@ -22,15 +22,17 @@ repeated instances a device, so that the offset of the channel is designed in ra
 
 ## Results
 
-The figures below come from ngspice with the PDK's models. OTA1 and the network of integrator 1 are
-drawn (see "Drawn integrator 1"): in every bench that holds them they are simulated from their
-extraction, marked "after extraction" below, while the bias, clock generator, DAC driver, integrator 2,
-comparator and output inverter are still schematics with estimated wire loads. Sign-off's own table
-calls every row "met on the schematic", because each bench holds some of those schematic blocks. All
-figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in a clean clone of this
-repository at commit 3634539, with an empty HOME, which ended SIGNOFF OPEN; the commits after it change
-documents only; after a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`.
-The model does not exist yet.
+The figures below come from ngspice with the PDK's models, or from the real-number model whose
+parameters come from block simulations at the same corner in the same run. OTA1 and the network of
+integrator 1 are drawn (see "Drawn integrator 1"): in every bench that holds them they are simulated
+from their extraction, marked "after extraction" below, while the bias, clock generator, DAC driver,
+integrator 2, comparator and output inverter are still schematics with estimated wire loads. Sign-off's
+own table calls every transistor row "met on the schematic", because each bench holds some of those
+schematic blocks. All figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in
+a clean clone of this repository at commit d6e2383, with an empty HOME, which ended **SIGNOFF PASS**;
+the commits after it change documents and the wording of the pending list only. After a run, the
+values of every corner are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table`
+turns them into the table of `doc/datasheet.rst`.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -43,13 +45,20 @@ The model does not exist yet.
 | ota1_offset_extracted (stretch) | at most 1.0 mV | 0.58 mV | tt | after extraction | `ota1_dc` |
 | ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | after extraction | `modulator_dc` |
 | function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 1 with TEST (65 ones against 64) | tt | after extraction | `modulator_transfer` |
-| power, AVDD and DVDD | at most 2.3 mW | 0.893 mW (0.789 to 1.004 over the corners) | tt | after extraction | `modulator_dc` |
+| power, AVDD and DVDD | at most 2.3 mW | 0.893 mW | tt | after extraction | `modulator_dc` |
+| sndr, -6 dBFS tone near 1 kHz, 8 kHz band | at least 78 dB | 82.8 dB (82.8 to 83.8) | tt | model | `model_sndr` |
+| sfdr (stretch) | at least 95 dB | 94.8 dB (94.8 to 98.4), not met at tt | tt | model | `model_sndr` |
+| model_match, ones in 128 cycles at 0.5 V, model against transistors | at most 2 | 0 (96 and 96 at every corner) | all four | model and after extraction | `model_match` |
+| logic_bench, failures of the counter's bench around the model | 0 | 0 | RTL | Icarus | `logic_bench` |
+| logic_reset, outputs unknown after reset | 0 | 0 | RTL | Icarus | `logic_bench` |
+| logic_routed, router violations | 0 | 0 | slow and fast | routed layout | `logic_flow` |
+| logic_setup, worst setup slack, 5 % derate | at least 0 ns | 387.9 ns | slow (1.08 V, 125 C) | routed layout | `logic_flow` |
+| logic_hold, worst hold slack, 5 % derate | at least 0 ns | 0.131 ns | fast (1.32 V, -40 C) | routed layout | `logic_flow` |
 | ota1_gain_span, project row | at least 0.69 V | 0.7117 V (0.7117 to 0.7131) | ff_cold | after extraction | `ota1_dc` |
 | clock_gap, project row | 3 to 8 ns | 3.36 ns (3.36 to 5.49) | ff_cold | after extraction | `integrator1_settle` |
 | integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 90.8 ns (72.9 to 90.8) | ss_cold | after extraction | `integrator1_settle` |
-| near_zero_count, project row: count error at 0.495 V | at most 3 | 0 (96 ones) | tt | after extraction | `modulator_transfer` |
-| sndr, sfdr (stretch), model_match | see the specification | not built | | | |
-| logic_bench, logic_reset, logic_routed, logic_setup, logic_hold | see the specification | not built | | | |
+| near_zero_count, project row: transistors' count error at 0.495 V | at most 3 | 0 (96 ones) | tt | after extraction | `model_match` |
+| model_match_near_zero, project row: model against transistors at 0.495 V | at most 2 | 0 (96 and 96) | tt | model and after extraction | `model_match` |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
 parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean +0.19 mV, worst
@@ -57,9 +66,18 @@ parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (m
 the benches print at every corner include the OTA1 input and output common mode in the running
 integrator (1.07 to 1.22 V and 1.504 to 1.515 V), the crossover of each loop (12 to 45 MHz), the
 settling overshoot (3.2 to 8.3 %), and in the step from the edge of the swing, X1 kicked to -1.25 to
--1.32 V with each output kept between 0.78 and 2.15 V. The sign-off run also plants the fault
-`ota1_short_top_sources` (OTA1's top sources drawn at the minimum length, in the schematic and the
-layout script) in a copy of the project, and the ota1_gain row catches it.
+-1.32 V with each output kept between 0.78 and 2.15 V. At -6 dBFS the model's X1 peaks at 0.68 V
+and X2 at 1.04 to 1.05 V, against output limits of 2.0 to 2.35 V that it measures at each corner, and
+its in-band noise is 22.9 to 25.7 uV. The block runs of the model give OTA1 84.8 to 88.7 dB of gain
+in its phase 2 network and OTA2 84.4 to 88.5 dB.
+
+The sign-off run plants three faults, each in a copy of the project, and each is caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `ota1_short_top_sources` | OTA1's top sources drawn at the minimum length, in the schematic and the layout script | ota1_gain: 23.0 to 45.9 dB at the four corners |
+| `integrator2_extra_sampling_unit` | integrator 2's Cs2 drawn with three units a side where two were meant | sndr on the model: 68.2 to 71.1 dB at the four corners |
+| `counter_window_short` | the counter's window one cycle short (255 or 4095 cycles) | logic_bench: 256 failures |
 
 The drawn integrator 1 is judged on its own by `signoff run signoff/integrator1.toml` (kind analog) in
 the same run of `.ci/run`, which ended SIGNOFF OPEN, with the same corners and its settling rows measured on the extraction of the whole integrator:
@@ -78,7 +96,7 @@ extraction only when every block of its bench is drawn, and the bias, clock gene
 integrator 2 around it are not. `make rules` measures LU.b and the wide-metal spacing rules on the
 three GDS files: no violation in any of the three.
 
-Three make targets run further cases outside CI, recorded with their commands in `doc/sweeps.rst`.
+Four make targets run further cases outside CI. The first three are recorded with their commands in `doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`.
 They simulate OTA1 and the network extracted where marked, every other block as a schematic:
 
 | Run | Cases | Result |
@@ -88,6 +106,8 @@ They simulate OTA1 and the network extracted where marked, every other block as 
 | `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
 | `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
 | `make reset_sweep`, leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the window edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case, DOUT never between levels when sampled |
+| `make model_runs`, model | SNDR against the level of a tone near 1 kHz, -80 to 0 dBFS, at tt and ss_hot | 82.8 and 83.2 dB at -6 dBFS, peak 85.2 and 84.6 dB at -3 dBFS, 78.3 and 78.1 dB at -1 dBFS, 46.6 and 46.4 dB at 0 dBFS where the loop overloads |
+| `make model_runs`, model and leaves extracted | ones in 128 cycles from reset at tt, the model at 39 inputs from -0.95 to 0.95 V and the transistors at seven | the model within one count of the ideal loop, the transistors equal to it but at -0.9 V (7 against 8, as the model) |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
@@ -210,23 +230,42 @@ router's violations and the slack of each corner with a 5 % derate from OpenSTA 
 
 ## Benches and run times
 
-Core-minutes are ngspice's user CPU time under `/usr/bin/time` for a single run of the tt deck that
-sign-off writes, with the options the bench now holds and both leaves of integrator 1 extracted. The
-wall times are those of the clean-clone sign-off run named above, which ran up to eight
-single-threaded ngspice jobs at once on eight cores, so they overstate the core time. The
-core-minutes of `modulator_dc` come from a single run with twelve other ngspice jobs on the eight
-cores; it is over the 6 core-minutes that the design review (R8) set for a 128-cycle run.
+The whole of `.ci/run` in the clean clone named above took 22.0 minutes on eight cores and 134
+core-minutes (user CPU of `.ci/run` under `/usr/bin/time`), both sign-off runs and the four planted
+faults included. The run before the model, the counter and the flow were added (commit 3634539) took
+19 minutes and 128 core-minutes. The minutes of each bench below are the wall time of each of its runs
+in that sign-off run, from the times of the files in its run folder, summed over its runs. Up to
+eight single-threaded jobs ran at once on the eight cores, so they are close to core-minutes.
 
-| Bench | Simulated | Core-minutes at tt | Wall minutes in the sign-off run |
+| Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| `modulator_dc`, 128 counted cycles | 137 cycles | 6.6 | 6.2 to 6.9 (6.4 at tt) |
-| `modulator_transfer`, 128 counted cycles | 137 cycles | not timed alone | 6.4 to 6.6, three runs at tt |
-| `integrator_start` | 25.6 us | not timed alone | 2.3 to 2.6 |
-| `ota1_dc`, each corner or mismatch sample | 22 cycles | not timed alone | about 1.0 to 1.1 |
-| `integrator1_settle` | 12.4 cycles | not timed alone | about 0.9 to 1.1 |
+| `ota1_dc` | 4 corners and 50 mismatch samples | 39.4 | 0.79 |
+| `model_match` (block runs, model, 128-cycle transistor run) | 4 corners and 0.495 V at tt | 29.9 | 6.38 |
+| `modulator_dc`, 137 cycles | 4 corners | 22.4 | 6.07 |
+| `modulator_transfer`, 137 cycles | -0.6 V with and without TEST at tt | 11.1 | 5.64 |
+| `integrator_start` | 4 corners | 8.4 | 2.24 |
+| `model_sndr` (block runs, 262,144 model cycles) | 4 corners | 4.3 | 1.11 |
+| `integrator1_settle` | 4 corners | 3.5 | 0.90 |
+| `logic_flow` (OpenROAD on two cores) | 1 | 1.2 | 1.18 |
+| `integrator1_loop`, `integrator2_loop` | 4 corners each | 0.8 | 0.27 |
+| `logic_bench` | 1 | under 0.1 | |
 
-The whole of `.ci/run` in that clean clone took 19 minutes on eight cores (128 core-minutes), both
-sign-off runs and both planted faults included.
+The planted faults took 132 s of wall time after the rows, and the integrator1 configuration 74 s for
+its rows. The 128-cycle transistor runs took 5.4 to 6.1 minutes each. Timed alone, `modulator_dc` takes 5.52
+core-minutes at tt and 6.04 at ss_cold, so the design review's 6 core-minutes (R8) hold at tt and are
+missed by 0.04 at ss_cold (pending list, runtime_128).
+
+These changes shortened the runs without changing their figures:
+
+| Change | Before | After |
+|---|---|---|
+| `ota1_dc` in trapezoidal steps instead of Gear | 62.5 core-seconds at tt, alone on the machine | 47.9 core-seconds; gain 87.18 against 87.23 dB, offset of three mismatch samples equal to 0.01 uV |
+| `near_zero_count` read from the `model_match` run at 0.495 V, the same transistor deck and input | a `modulator_transfer` run of its own, 6.4 minutes | no run of its own |
+| The model's OTA table searched by bisection, three iterations of the charge equation | 263 s for 262,144 cycles | about 42 s, the same bits over 16,384 cycles |
+
+We also tried releasing reset in `ota1_dc` two and three cycles earlier. It saved a further 6 %, but
+the input common mode moved from 1.144 to 1.167 and 1.183 V because the common-mode loops had not
+settled, so the deck keeps its reset.
 
 ## Repository
 
