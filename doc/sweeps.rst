@@ -301,7 +301,8 @@ missing sample):
 The sigma is under the 21 mV of the stretch row, a third of the 64 mV that the search reaches, and
 the worst sample lies within the search's plus or minus 128 mV. The bracket was 7.80 to 8.68 uV wide.
 Referred to the input of the modulator, the comparator's offset is divided by the gain of the two
-integrators, and the model will take it as a parameter (pending). Missed case: sample 77 of
+integrators. The model takes the nominal offset and hysteresis of each corner from the same
+search, with 11 steps, in ``model_sndr`` and ``model_match``. Missed case: sample 77 of
 ``comparator_offset``, timestep too small; not mended.
 
 Reset edge
