@@ -43,6 +43,24 @@ module ones_counter_reset_tb;
     end
   endtask
 
+  // Reset pulled a third of the way into a low clock phase, the inputs unknown while it is low, then
+  // released with the clock low and start low.
+  task automatic pull_reset(input string where);
+    #(HALF_NS / 3) rst_n = 1'b0;
+    start = 1'bx;
+    window_4096 = 1'bx;
+    bit_in = 1'bx;
+    #1 sample({"1 ns after reset fell ", where});
+    #(HALF_NS / 3 - 1) sample({"reset ", where, ", clock low"});
+    #(HALF_NS / 3) clk = 1'b1;
+    #(HALF_NS / 2) sample({"reset ", where, ", clock high"});
+    #(HALF_NS / 2) clk = 1'b0;
+    cycles(3, {"reset ", where, ", inputs unknown"});
+    start = 1'b0;
+    #(HALF_NS / 2) rst_n = 1'b1;
+    cycles(3, {"after release from reset ", where});
+  endtask
+
   initial begin
     // POWER-UP: every input unknown, reset falls from unknown to low with the clock stopped.
     #1 rst_n = 1'b0;
@@ -81,19 +99,7 @@ module ones_counter_reset_tb;
     cycles(1, "at the start of a window");
     start = 1'b0;
     count_cycles(100, "while counting");
-    #(HALF_NS / 3) rst_n = 1'b0;
-    start = 1'bx;
-    window_4096 = 1'bx;
-    bit_in = 1'bx;
-    #1 sample("1 ns after reset fell in a window");
-    #(HALF_NS / 3 - 1) sample("reset in a window, clock low");
-    #(HALF_NS / 3) clk = 1'b1;
-    #(HALF_NS / 2) sample("reset in a window, clock high");
-    #(HALF_NS / 2) clk = 1'b0;
-    cycles(3, "reset in a window, inputs unknown");
-    start = 1'b0;
-    #(HALF_NS / 2) rst_n = 1'b1;
-    cycles(3, "after release from reset in a window");
+    pull_reset("in a window");
 
     // RESET IN A SHIFT: a short window counted to the end and reset pulled in the fifth bit of its word.
     window_4096 = 1'b0;
@@ -101,16 +107,7 @@ module ones_counter_reset_tb;
     cycles(1, "at the start of a window");
     start = 1'b0;
     count_cycles(256 + 4, "counting and shifting");
-    #(HALF_NS / 3) rst_n = 1'b0;
-    start = 1'bx;
-    window_4096 = 1'bx;
-    bit_in = 1'bx;
-    #1 sample("1 ns after reset fell in a shift");
-    #(HALF_NS / 3 - 1) sample("reset in a shift, clock low");
-    cycles(3, "reset in a shift, inputs unknown");
-    start = 1'b0;
-    #(HALF_NS / 2) rst_n = 1'b1;
-    cycles(3, "after release from reset in a shift");
+    pull_reset("in a shift");
 
     // A WHOLE WINDOW after reset: counted and shifted out with known inputs.
     window_4096 = 1'b0;
