@@ -17,16 +17,9 @@ RVREFN vrefn_source vrefn 100
 * Phase 1 holds with Ci1 and samples a zero input; phase 2 integrates with D high (VREFP on the P side).
 
 * DC FIXTURES
-* Each open above 1 Hz (1e12 H): the summing nodes follow the outputs less (VCM - VCMI), so the OTA sits at
-* its running point with its inputs at VCMI, and CMC holds the output common mode at VCM.
-.subckt loop1_fixture outp outn sump sumn cmc vcm vcmi vbn
-BSP shiftp 0 V=v(outp)-v(vcm)+v(vcmi)
-BSN shiftn 0 V=v(outn)-v(vcm)+v(vcmi)
-LSP shiftp sump 1e12
-LSN shiftn sumn 1e12
-BCM hold 0 V=v(vbn)+10*((v(outp)+v(outn))/2-v(vcm))
-LCM hold cmc 1e12
-.ends loop1_fixture
+* Each open above 1 Hz (1e12 H), DRIVE tied to ground: the OTA sits at its running point with its
+* inputs at VCMI and its output common mode at VCM.
+.include integrator_fixture.spice
 
 
 * PHASE 1
@@ -49,7 +42,7 @@ XL1 avdd 0 np1 nn1 vcm vrefp vrefn vcmi1 vbn1
 + avdd 0 avdd 0 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd vcm vcm vcmi1 vcmi1 vbn1 integrator2_network
 XWX1P1 np1 0 cparasitic c=20f $ estimate: X1 to integrator 2, as in the top level
 XWX1N1 nn1 0 cparasitic c=20f $ estimate, as XWX1P1
-XF1 np1 nn1 sump1 sumn1 cmc1 vcm vcmi1 vbn1 loop1_fixture
+XF1 np1 nn1 sump1 sumn1 cmc1 vcm vcmi1 vbn1 0 integrator_fixture
 
 * PHASE 2
 XB2 avdd 0 iref2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 bias
@@ -70,7 +63,7 @@ XL2 avdd 0 np2 nn2 vcm vrefp vrefn vcmi2 vbn2
 + 0 avdd 0 avdd avdd 0 avdd 0 avdd 0 0 avdd 0 avdd vcm vcm vcmi2 vcmi2 vbn2 integrator2_network
 XWX1P2 np2 0 cparasitic c=20f $ estimate: X1 to integrator 2, as in the top level
 XWX1N2 nn2 0 cparasitic c=20f $ estimate, as XWX1P2
-XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 loop1_fixture
+XF2 np2 nn2 sump2 sumn2 cmc2 vcm vcmi2 vbn2 0 integrator_fixture
 
 * OPERATING POINT
 * The resistor models of the bias block leave the first matrix singular, and gmin and source stepping

@@ -1,11 +1,15 @@
+import contextlib
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
 PERIOD = 1 / 2.048e6
 STEP_AT = 20e-9          # the reference swap in the OTA decks
 GAIN_SPAN = 0.72         # X over which the gain is quoted, as in ota1_dc
@@ -242,21 +246,25 @@ def capacitor_units(netlist):
 
 # COMPARATOR
 
-def characterise_comparator(folder):
-    """Offset and hysteresis from the comparator's two binary searches at the corner."""
-    import sys
-    sys.path.insert(0, str(ROOT / "benches"))
-    import post
-    run_deck(ROOT / "benches" / "comparator_offset.sp", folder, params=".param steps=11")
+@contextlib.contextmanager
+def reading(folder):
+    """post's measurements read their tables from SIGNOFF_DIR."""
     previous = os.environ.get("SIGNOFF_DIR")
     os.environ["SIGNOFF_DIR"] = str(folder)
     try:
-        figures = post.comparator_offset()
+        yield
     finally:
         if previous is None:
             del os.environ["SIGNOFF_DIR"]
         else:
             os.environ["SIGNOFF_DIR"] = previous
+
+
+def characterise_comparator(folder):
+    """Offset and hysteresis from the comparator's two binary searches at the corner."""
+    run_deck(ROOT / "benches" / "comparator_offset.sp", folder, params=".param steps=11")
+    with reading(folder):
+        figures = post.comparator_offset()
     return {"offset": figures["offset_mv"] * 1e-3, "hysteresis": figures["hysteresis_mv"] * 1e-3}
 
 

@@ -1,5 +1,4 @@
 import argparse
-import contextlib
 import os
 import subprocess
 import sys
@@ -9,10 +8,7 @@ import numpy as np
 
 import characterise
 import spectrum
-from characterise import ROOT, CharacterisationError
-
-sys.path.insert(0, str(ROOT / "benches"))
-import post  # noqa: E402
+from characterise import ROOT, CharacterisationError, post, reading
 
 TONE_DBFS = -6.0
 TONE_HZ = 1e3
@@ -24,20 +20,6 @@ SETTLING_CYCLES = 1024    # dropped ahead of the record
 CYCLES = 128
 SEED = 1
 AMPLITUDES_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0)
-
-
-@contextlib.contextmanager
-def reading(folder):
-    """post's measurements read their tables from SIGNOFF_DIR."""
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    try:
-        yield
-    finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
 
 
 def corner_temperature():

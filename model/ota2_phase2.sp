@@ -15,17 +15,8 @@ XB avdd 0 iref vbp vbpc vbnc vbn vcmi bias
 IIREF avdd iref 10u $ the 10 uA into IREF of the port table
 
 * DC FIXTURE
-* Open above 1 Hz (1e12 H): the summing nodes follow the outputs less (VCM - VCMI) and less half of
-* DRIVE each, so the DC sweep of DRIVE walks X2 across its swing with the inputs at VCMI, and CMC
-* holds the output common mode at VCM.
-.subckt phase2_fixture outp outn sump sumn cmc vcm vcmi vbn drive
-BSP shiftp 0 V=v(outp)-v(vcm)+v(vcmi)+v(drive)/2
-BSN shiftn 0 V=v(outn)-v(vcm)+v(vcmi)-v(drive)/2
-LSP shiftp sump {fixture_l}
-LSN shiftn sumn {fixture_l}
-BCM hold 0 V=v(vbn)+10*((v(outp)+v(outn))/2-v(vcm))
-LCM hold cmc {fixture_l}
-.ends phase2_fixture
+* Open above 1 Hz at 1e12 H. The DC sweep of DRIVE walks the output across its swing.
+.include ../benches/integrator_fixture.spice
 VDRIVE drive 0 0
 
 * OTA2 INTEGRATING
@@ -39,7 +30,7 @@ XW avdd 0 vcm vcm vcm vrefp vrefn vcmi vbn
 XWX2P np 0 cparasitic c=15f $ estimate: X2 to the comparator, as in the top level
 XWX2N nn 0 cparasitic c=15f $ estimate, as XWX2P
 XQ avdd 0 np nn 0 avdd d db comparator
-XF np nn sump sumn cmc vcm vcmi vbn drive phase2_fixture
+XF np nn sump sumn cmc vcm vcmi vbn drive integrator_fixture l={fixture_l}
 
 * OPERATING POINT
 * As in the loop benches: a 100 GOhm shunt on every node and a starting guess near the running levels.
