@@ -10,6 +10,8 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# The stock flow repairs hold to this margin, so that the fast corner keeps positive hold slack
+# once the 5 % derate is on.
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
@@ -20,7 +22,8 @@ export CORE_AREA = 20.16 22.68 120.96 124.74
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 holds for the clock nets too.
+# Liberty's fanout limit of 8 holds for the clock nets too. A buffer every 100 um, about the core's
+# width, lies inside the 50 to 200 um that builds a root tree on this platform.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
