@@ -301,3 +301,26 @@ Run time of the model
 The first model took 263 s for 262,144 cycles at tt in Icarus, almost all of it in a linear search
 of the OTA tables (about 100 points, six iterations of the charge equation, both integrators). A
 bisection and three iterations gave the same bits over 16,384 cycles in 2.6 s instead of 14.5 s.
+
+Input delay of the counter's bit input
+--------------------------------------
+The first constraints gave every input of the screening counter a fifth of the period of input
+delay, and the flow reported 387.9 ns of setup slack. The counter is clocked by CLK inverted, and
+DOUT changes 10 to 30 ns after CLK rises, so the bit arrives up to 274 ns after the counter's edge,
+not 98. bit_in now has 0.6 of the period (293 ns), and the setup slack at the slow corner is 192.6 ns.
+
+Smaller faults of the model's first cut
+---------------------------------------
+- The unit-capacitor deck read 0 fF: ``wrdata`` writes a vector of an AC plot as a real and an
+  imaginary column under one name, and the reader kept the second. The deck now writes the real part,
+  and the reader refuses a repeated name.
+- ``model_match`` stopped with "unknown subckt" for integrator 2: a command bench gets in its netlist
+  only the cells listed in its ``cell``, and the first list lacked integrator 2 and the clock
+  generator. It now lists every leaf of the modulator.
+- Icarus does not take unpacked arrays as function arguments. The OTA tables are read by one function
+  that picks its table by number.
+- The unit tests found three faults, all mended: the step measurement took the last sample as the
+  final value without checking that the output had settled; a directory given as the parameter file
+  made the model read forever; a value with a unit or a comma ("0.3V", "1,0") was read in part. The
+  step measurement now refuses a table still moving in its last 50 ns, and the model reads its file
+  line by line and stops on any token that is not exactly a number.
