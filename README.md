@@ -197,7 +197,9 @@ and fixes, in `doc/failures.rst`, and the runs outside CI in `doc/sweeps.rst`.
 Each integrator moves the charge of its capacitors onto its summing node, and the OTA holds that node
 at the voltage its measured transfer needs for the output, so finite gain, its change over the swing
 and the offset come in together. Each step is then kicked against itself, slews and settles in the
-230 ns that the clock leaves, and each output is clipped at its OTA's limit. The comparator decides
+230 ns that the clock leaves (the plan's figure for the early phase 2, not simulated here: with
+time constants of 3 to 14 ns a few ns either way move nothing), and each output is clipped at its
+OTA's limit. The comparator decides
 with its offset and hysteresis. kT/C of Cs1 and Cs2, and OTA1's and OTA2's thermal noise and OTA1's
 flicker noise enter as seeded random samples. It starts from reset as the circuit does.
 
@@ -213,6 +215,9 @@ blocks at the corner through sign-off's models and netlists (`model/characterise
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the white floor is
 taken through pi/2 of the network's bandwidth and the flicker coefficient is fitted over the band.
+The .noise run holds the network's switches too. In a run of OTA1's deck at tt with each device's
+contribution printed at 1 MHz, OTA1 gave 98 % of the output noise, the switches 1.8 % and the bias
+the rest, and no device gave a negative contribution.
 `model_sndr` then runs the model with a -6 dBFS tone near 1 kHz over 262,144 samples and measures
 it with `model/spectrum.py` (7-term Blackman-Harris window). `model_match` runs the same 128-cycle
 transistor deck as `modulator_transfer` and the model, noiseless as the transistors are in a
