@@ -84,7 +84,7 @@ project that covers each case.
      - The fault entries in the sign-off configuration; the README records the run times. With the
        extracted leaves of integrator 1, ``modulator_dc`` takes 5.52 core-minutes at tt and 6.04 at
        ss_cold timed alone, just over the target at ss_cold (pending list). The whole of CI took 22
-       minutes and 134 core-minutes with the model, the counter and its flow.
+       minutes and 135 core-minutes with the model, the counter and its flow.
    * - R9
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.

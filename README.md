@@ -29,7 +29,7 @@ from their extraction, marked "after extraction" below, while the bias, clock ge
 integrator 2, comparator and output inverter are still schematics with estimated wire loads. Sign-off's
 own table calls every transistor row "met on the schematic", because each bench holds some of those
 schematic blocks. All figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in
-a clean clone of this repository at commit d6e2383, with an empty HOME, which ended **SIGNOFF PASS**;
+a clean clone of this repository at commit fd6c5be, with an empty HOME, which ended **SIGNOFF PASS**;
 the commits after it change documents and the wording of the pending list only. After a run, the
 values of every corner are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table`
 turns them into the table of `doc/datasheet.rst`.
@@ -52,8 +52,8 @@ turns them into the table of `doc/datasheet.rst`.
 | logic_bench, failures of the counter's bench around the model | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_reset, outputs unknown after reset | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_routed, router violations | 0 | 0 | slow and fast | routed layout | `logic_flow` |
-| logic_setup, worst setup slack, 5 % derate | at least 0 ns | 387.9 ns | slow (1.08 V, 125 C) | routed layout | `logic_flow` |
-| logic_hold, worst hold slack, 5 % derate | at least 0 ns | 0.131 ns | fast (1.32 V, -40 C) | routed layout | `logic_flow` |
+| logic_setup, worst setup slack, 5 % derate | at least 0 ns | 192.6 ns | slow (1.08 V, 125 C) | routed layout | `logic_flow` |
+| logic_hold, worst hold slack, 5 % derate | at least 0 ns | 0.132 ns | fast (1.32 V, -40 C) | routed layout | `logic_flow` |
 | ota1_gain_span, project row | at least 0.69 V | 0.7117 V (0.7117 to 0.7131) | ff_cold | after extraction | `ota1_dc` |
 | clock_gap, project row | 3 to 8 ns | 3.36 ns (3.36 to 5.49) | ff_cold | after extraction | `integrator1_settle` |
 | integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 90.8 ns (72.9 to 90.8) | ss_cold | after extraction | `integrator1_settle` |
@@ -235,7 +235,7 @@ router's violations and the slack of each corner with a 5 % derate from OpenSTA 
 
 ## Benches and run times
 
-The whole of `.ci/run` in the clean clone named above took 22.0 minutes on eight cores and 134
+The whole of `.ci/run` in the clean clone named above took 22.2 minutes on eight cores and 135
 core-minutes (user CPU of `.ci/run` under `/usr/bin/time`), both sign-off runs and the four planted
 faults included. The run before the model, the counter and the flow were added (commit 3634539) took
 19 minutes and 128 core-minutes. The minutes of each bench below are the wall time of each of its runs
@@ -244,19 +244,19 @@ eight single-threaded jobs ran at once on the eight cores, so they are close to 
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| `ota1_dc` | 4 corners and 50 mismatch samples | 39.4 | 0.79 |
-| `model_match` (block runs, model, 128-cycle transistor run) | 4 corners and 0.495 V at tt | 29.9 | 6.38 |
-| `modulator_dc`, 137 cycles | 4 corners | 22.4 | 6.07 |
-| `modulator_transfer`, 137 cycles | -0.6 V with and without TEST at tt | 11.1 | 5.64 |
-| `integrator_start` | 4 corners | 8.4 | 2.24 |
-| `model_sndr` (block runs, 262,144 model cycles) | 4 corners | 4.3 | 1.11 |
+| `ota1_dc` | 4 corners and 50 mismatch samples | 39.8 | 0.81 |
+| `model_match` (block runs, model, 128-cycle transistor run) | 4 corners and 0.495 V at tt | 29.9 | 6.37 |
+| `modulator_dc`, 137 cycles | 4 corners | 22.2 | 6.02 |
+| `modulator_transfer`, 137 cycles | -0.6 V with and without TEST at tt | 11.0 | 5.60 |
+| `integrator_start` | 4 corners | 8.5 | 2.28 |
+| `model_sndr` (block runs, 262,144 model cycles) | 4 corners | 4.4 | 1.11 |
 | `integrator1_settle` | 4 corners | 3.5 | 0.90 |
-| `logic_flow` (OpenROAD on two cores) | 1 | 1.2 | 1.18 |
+| `logic_flow` (OpenROAD on two cores) | 1 | 1.2 | 1.25 |
 | `integrator1_loop`, `integrator2_loop` | 4 corners each | 0.8 | 0.27 |
 | `logic_bench` | 1 | under 0.1 | |
 
-The planted faults took 132 s of wall time after the rows, and the integrator1 configuration 74 s for
-its rows. The 128-cycle transistor runs took 5.4 to 6.1 minutes each. Timed alone, `modulator_dc` takes 5.52
+The planted faults took 136 s of wall time after the rows, and the integrator1 configuration 77 s for
+its rows. The 128-cycle transistor runs took 5.4 to 6.0 minutes each. Timed alone, `modulator_dc` takes 5.52
 core-minutes at tt and 6.04 at ss_cold, so the design review's 6 core-minutes (R8) hold at tt and are
 missed by 0.04 at ss_cold (pending list, runtime_128).
 
