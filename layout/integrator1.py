@@ -10,119 +10,15 @@ The network holds Ci1, Cs1 and the CMFB capacitors as one common-centroid array 
 ring of dummy units, with its switches in rows beside the array.
 """
 import math
-import os
-import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+import klayout.db as db
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-GRID = 0.005
-TAP = 1.0                    # tap ring width, NBL.a wants 1 um of nBuLay under an ntap1
+from shapes import (LAYERS, TAP, bands, device, gate_contact, gate_head, head_via, label, lines_beyond, name_net, place,
+                    print_pairs, rect, snap, strap, strip_via, tap_column, tap_ring, top_via, trunk, turned_device, via,
+                    via_stack, write)
 
 
 # HELPERS
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*LAYERS[layer])
-    cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def label(cell, metal, text, x1, y1, x2, y2):
-    layer, _ = LAYERS[metal]
-    cell.shapes(cell.layout().layer(layer, 2)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-    position = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
-    cell.shapes(cell.layout().layer(layer, 25)).insert(db.DText(text, position))
-
-
-def cut_array(cell, layer, x1, y1, x2, y2, size, space, margin):
-    pitch = size + space
-    starts = []
-    for low, high in ((x1, x2), (y1, y2)):
-        count = max(1, int((high - low - 2 * margin + space) / pitch + 1e-6))
-        used = count * pitch - space
-        starts.append([snap(low + int((high - low - used) / 2 / GRID) * GRID + i * pitch)
-                       for i in range(count)])
-    for x in starts[0]:
-        for y in starts[1]:
-            rect(cell, layer, x, y, x + size, y + size)
-
-
-def via_stack(cell, bottom, top, x1, y1, x2, y2):
-    for level in range(bottom - 1, top):
-        rect(cell, METALS[level], x1, y1, x2, y2)
-        if level < top - 1:
-            cut_array(cell, CUTS[level], x1, y1, x2, y2, 0.19, 0.29, 0.05)
-
-
-def device(cell, kind, w, l, ng, x, y, mirror=False):
-    layout = cell.layout()
-    pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
-    active = pcell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
-    orient = db.DTrans.M90 if mirror else db.DTrans.R0
-    trans = db.DTrans(orient, db.DVector(x + (active.width() if mirror else 0), y))
-    cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
-
-    def boxes(layer):
-        region = db.Region(pcell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-        local = sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda b: b.left)
-        return [trans * box for box in local]
-    return {"active": trans * active, "strips": boxes("Metal1"), "fingers": boxes("GatPoly")}
-
-
-def gate_head(cell, dev, up, tie=False):
-    # Poly bar with one contact row beyond the fingers' end caps, Metal1 bar on top
-    fingers = dev["fingers"]
-    x1, x2 = min(f.left for f in fingers), max(f.right for f in fingers)
-    edge = dev["active"].top if up else dev["active"].bottom
-    sign = 1 if up else -1
-
-    def span(near, far):
-        return sorted((edge + sign * near, edge + sign * far))
-    low, high = span(0.18, 0.88)
-    rect(cell, "GatPoly", x1, low, x2, high)
-    low, high = span(0.45, 0.61)
-    cut_array(cell, "Cont", x1 + 0.07, low, x2 - 0.07, high, 0.16, 0.20, 0.0)
-    low, high = span(0.35, 0.71)
-    if tie:
-        x1, x2 = dev["strips"][0].left, dev["strips"][-1].right
-        for strip in dev["strips"]:
-            rect(cell, "Metal1", strip.left, min(edge, low), strip.right, max(edge, high))
-    rect(cell, "Metal1", x1, low, x2, high)
-    return db.DBox(x1, low, x2, high)
-
-
-def bands(dev, count):
-    # Equal Metal2 tracks over a device's active area, bottom first
-    box = dev["active"]
-    size = (box.height() - 0.4 * (count + 1)) / count
-    return [(snap(box.bottom + 0.2 + i * (size + 0.4)), snap(box.bottom + 0.2 + i * (size + 0.4) + size))
-            for i in range(count)]
-
-
-def strap(cell, dev, track, strips, x1=None, x2=None):
-    # Metal2 strap on a track, with a Via1 column on each listed source or drain strip
-    box = dev["active"]
-    x1, x2 = sorted((box.left if x1 is None else x1, box.right if x2 is None else x2))
-    rect(cell, "Metal2", x1, track[0], x2, track[1])
-    for index in strips:
-        centre = dev["strips"][index].center().x
-        via_stack(cell, 1, 2, centre - 0.145, track[0], centre + 0.145, track[1])
-
 
 def strap_row(top, devs, pattern, up, common, dummy_strips, common_strips, fold_strips, foldp, foldn):
     """Straps one row of a common-centroid array of six segments: a dummy (D) wholly to the common net,
@@ -138,93 +34,6 @@ def strap_row(top, devs, pattern, up, common, dummy_strips, common_strips, fold_
         strap(top, dev, foldn if role == "A" else foldp, fold_strips, devs[1]["active"].left, devs[4]["active"].right)
         heads.append((role, dev, head))
     return heads
-
-
-def tap_ring(cell, kind, x1, y1, x2, y2, rungs=()):
-    # Side pieces stop short of the corners, because abutted pieces put their contacts too close
-    layout = cell.layout()
-    gap = 0.3
-
-    def piece(x, y, w, l):
-        tap = layout.create_cell(kind, "SG13_dev", {"w": f"{snap(w)}u", "l": f"{snap(l)}u"})
-        cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
-    piece(x1, y1, x2 - x1, TAP)
-    piece(x1, y2 - TAP, x2 - x1, TAP)
-    for x in (x1, x2 - TAP):
-        piece(x, y1 + TAP + gap, TAP, y2 - y1 - 2 * (TAP + gap))
-    for y in rungs:
-        piece(x1 + TAP + gap, y, x2 - x1 - 2 * (TAP + gap), TAP)
-
-    outline = [(x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2), (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2)]
-    outline += [(x1, y, x2, y + TAP) for y in rungs]
-    for box in outline:
-        rect(cell, "Metal1", *box)
-        if kind == "ptap1":
-            rect(cell, "pSD", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
-
-
-def trunk(cell, x, y1, y2, taps, width=1.0):
-    # Vertical Metal3 with a Via2 onto each Metal2 track it serves
-    rect(cell, "Metal3", x - width / 2, y1, x + width / 2, y2)
-    for low, high in taps:
-        via_stack(cell, 2, 3, x - width / 2, low, x + width / 2, high)
-
-
-def head_via(cell, head):
-    via_stack(cell, 1, 2, head.left, head.bottom, head.right, head.top)
-
-
-def lines_beyond(dev, up, offsets):
-    # Metal2 gate lines at the given distances beyond a row's gate heads
-    edge = dev["active"].top if up else dev["active"].bottom
-    sign = 1 if up else -1
-    return [tuple(sorted((edge + sign * near, edge + sign * far))) for near, far in offsets]
-
-
-def via(cell, bottom, top, x, y, size=0.38):
-    # One cut a level, on square pads that meet the least metal area
-    via_stack(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def top_via(cell, x, y):
-    # TopMetal1 down to Metal5 on a 0.62 um island; TV1.d wants the 1.64 um TopMetal1 pad
-    rect(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    rect(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
-def place(cell, kind, params, x, y, rotation=0):
-    pcell = cell.layout().create_cell(kind, "SG13_dev", params)
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))))
-
-
-def turned_device(cell, kind, width, x, y):
-    # Turned by 90 degrees: the channel spans x to x + width, the first strip is centred at
-    # y + 0.15, the gate starts at y + 0.34 and the second strip follows it.
-    length = "0.45u" if kind == "nmosHV" else "0.4u"
-    place(cell, kind, {"w": f"{width}u", "l": length, "ng": "1"}, x + width, y, rotation=1)
-
-
-def gate_contact(cell, x, y_gate, length, y_via):
-    # Poly contact left of the channel, with a Metal1 jog to the Via1 of its gate line
-    rect(cell, "GatPoly", x - 0.57, y_gate - length / 2, x, y_gate + length / 2)
-    rect(cell, "Cont", x - 0.5, y_gate - 0.08, x - 0.34, y_gate + 0.08)
-    rect(cell, "Metal1", x - 0.58, min(y_gate, y_via) - 0.16, x - 0.26, max(y_gate, y_via) + 0.16)
-    rect(cell, "Via1", x - 0.515, y_via - 0.095, x - 0.325, y_via + 0.095)
-
-
-def strip_via(cell, x, y):
-    rect(cell, "Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def tap_column(cell, kind, x, y1, y2, rail_y):
-    # One tap strip 1 um wide (NBL.a on ntap1), strapped in Metal1 to its Metal2 rail
-    place(cell, kind, {"w": "1u", "l": f"{snap(y2 - y1)}u"}, x, y1)
-    low, high = sorted((rail_y, (y1 + y2) / 2))
-    rect(cell, "Metal1", x + 0.1, low - 0.55, x + 0.9, high + 0.55)
-    for offset in (-0.3, 0.3):
-        via(cell, 1, 2, x + 0.5, rail_y + offset)
 
 
 # OTA1
@@ -294,7 +103,7 @@ def draw_ota1(layout):
         gate_lines[(row, near_net)] = near
         gate_lines[(row, "B" if up else "A")] = far
         for line in (near, far):
-            rect(top, "Metal2", devs[1]["active"].left, line[0], devs[4]["active"].right, line[1])
+            rect(top, "Metal2", devs[1]["active"].left, line[0], width - 3.6, line[1])
         foldp, tail, foldn = bands(devs[0], 3)
         rect(top, "Metal2", ring_x1, tail[0], ring_x2, tail[1])
         ring_via(tail)
@@ -329,27 +138,47 @@ def draw_ota1(layout):
     (vbp_line,) = lines_beyond(tail_dev, True, [(0.3, 0.9)])
     rect(top, "Metal2", left_end, vbp_line[0], tail_head.right, vbp_line[1])
 
-    # TOP SOURCES AND PMOS CASCODES
-    # The top sources' heads drop in Metal1 onto the tail's head, which carries VBP
-    upper_y = tail_dev["active"].top + 2.2
-    upper = [(-1, device(top, "pmosHV", "24u", "4u", 3, axis - 19.6, upper_y),
-              device(top, "pmosHV", "20u", "0.8u", 2, axis - 4.66, upper_y)),
-             (1, device(top, "pmosHV", "24u", "4u", 3, axis + 6.16, upper_y, mirror=True),
-              device(top, "pmosHV", "20u", "0.8u", 2, axis + 2.0, upper_y, mirror=True))]
-    upper_out, upper_mid, upper_avdd = bands(upper[0][1], 3)
-    (vbpc_line,) = lines_beyond(upper[0][2], False, [(0.3, 0.9)])
-    rect(top, "Metal2", left_end, vbpc_line[0], upper[1][2]["active"].right, vbpc_line[1])
-    for side, source, cascode in upper:
-        strap(top, source, upper_avdd, [0, 2], ring_x1 if side < 0 else ring_x2, inner(source, side))
-        strap(top, source, upper_mid, [1, 3], outer(source, side), inner(cascode, side))
-        strap(top, cascode, upper_mid, [0, 2])
+    # TOP SOURCES
+    # A is XTOPN (TOPN), B is XTOPP (TOPP), D a dummy tied to AVDD, in two rows like the sinks that
+    # turn their gate heads towards each other onto one VBP line.
+    source_x = [axis - 19.54 + i * 6.68 for i in range(6)]
+    source_y = tail_dev["active"].top + 2.1
+    sources = {}
+    for row, pattern, y, up in (("bottom", "DBAABD", source_y, True), ("top", "DABBAD", source_y + 8.2, False)):
+        devs = sources[row] = [device(top, "pmosHV", "6u", "4u", 1, x, y, mirror=i >= 3) for i, x in enumerate(source_x)]
+        topp, avdd, topn = bands(devs[0], 3)
+        rect(top, "Metal2", ring_x1, avdd[0], ring_x2, avdd[1])
+        ring_via(avdd)
+        for _, _, head in strap_row(top, devs, pattern, up, avdd, [0, 1], [0], [1], topp, topn):
+            head_via(top, head)
+    source_tracks = [bands(sources[row][0], 3) for row in ("bottom", "top")]
+    source_top = sources["top"][0]["active"].top
+    rect(top, "pSD", source_x[0] - 0.18, source_y - 0.4, sources["top"][5]["active"].right + 0.18, source_top + 0.4)
+
+    # The VBP line between the rows meets the tail's VBP line through a Metal3 riser
+    vbp_riser = axis + 18.0
+    vbp_gap = (sources["bottom"][0]["active"].top + 0.3, sources["top"][0]["active"].bottom - 0.3)
+    rect(top, "Metal2", sources["bottom"][1]["active"].left, vbp_gap[0], vbp_riser + 0.5, vbp_gap[1])
+    trunk(top, vbp_riser, vbp_line[0], vbp_gap[1], [vbp_line, vbp_gap])
+
+    # PMOS CASCODES
+    cascode_y = source_top + 2.2
+    cascodes = [(-1, device(top, "pmosHV", "20u", "0.8u", 2, axis - 4.66, cascode_y)),
+                (1, device(top, "pmosHV", "20u", "0.8u", 2, axis + 2.0, cascode_y, mirror=True))]
+    upper_out, upper_mid, _ = bands(cascodes[0][1], 3)
+    (vbpc_line,) = lines_beyond(cascodes[0][1], False, [(0.3, 0.9)])
+    rect(top, "Metal2", left_end, vbpc_line[0], cascodes[1][1]["active"].right, vbpc_line[1])
+    for side, cascode in cascodes:
+        strap(top, cascode, upper_mid, [0, 2], axis + side * 9.0, inner(cascode, side))
         strap(top, cascode, upper_out, [1], axis + side * 1.0, outer(cascode, side))
         head_via(top, gate_head(top, cascode, False))
-        head = gate_head(top, source, False)
-        centre = source["active"].center().x
-        rect(top, "Metal1", centre - 0.5, tail_head.bottom, centre + 0.5, head.top)
-    ring_via(upper_avdd)
-    avdd_ring_y2 = upper[0][2]["active"].top + 1.4 + TAP
+
+        # Top source drain up to its cascode, both trunks from the lowest track so they match
+        track = 2 if side < 0 else 0
+        trunk(top, axis + side * 8.5, source_tracks[0][0][0], upper_mid[1],
+              [source_tracks[0][track], source_tracks[1][track], upper_mid])
+        name_net(top, "Metal3", "TOPN" if side < 0 else "TOPP", axis + side * 8.5, sum(upper_mid) / 2)
+    avdd_ring_y2 = cascodes[0][1]["active"].top + 1.4 + TAP
     tap_ring(top, "ntap1", ring_x1, avdd_ring_y1, ring_x2, avdd_ring_y2)
     rect(top, "NWell", ring_x1 - 0.7, avdd_well_y1, ring_x2 + 0.7, avdd_ring_y2 + 0.7)
     height = math.ceil(avdd_ring_y2 + 1.0)
@@ -364,26 +193,32 @@ def draw_ota1(layout):
     label(top, "Metal2", "AVDD", 0, height - 3.0, width, height)
 
     # TRUNKS
+    # The input trunks stand side by side beyond the pair's right dummies, where both gate lines of
+    # each row reach them, so neither input feed crosses the pair.
     pins = {"VOP": middle + 16, "VIN": middle + 8, "CMC": middle, "VIP": middle - 8, "VON": middle - 16}
-    feeds = {"VOP": axis + 1.5, "VIN": axis - 8, "CMC": axis, "VIP": axis + 8, "VON": axis - 1.5}
+    feeds = {"VOP": axis + 1.5, "VIN": width - 5.7, "CMC": axis, "VIP": width - 4.1, "VON": axis - 1.5}
     for side in (-1, 1):
         trunk(top, axis + side * 12, pair_tracks[0][1][0], tail_net[1],
               [tail_net, pair_tracks[0][1], pair_tracks[1][1]])
         fold = 2 if side < 0 else 0
         trunk(top, axis + side * 5.5, sink_tracks[0][fold][0], pair_tracks[1][fold][1],
               [sink_tracks[0][fold], sink_tracks[1][fold], ncas_fold, pair_tracks[0][fold], pair_tracks[1][fold]])
+        name_net(top, "Metal3", "FOLDN" if side < 0 else "FOLDP", axis + side * 5.5, sum(ncas_fold) / 2)
         out = pins["VON" if side < 0 else "VOP"]
         trunk(top, axis + side * 1.5, min(ncas_out[0], out - 0.5), upper_out[1], [ncas_out, upper_out])
         net, pin = ("B", "VIN") if side < 0 else ("A", "VIP")
         taps = [gate_lines[("bottom", net)], gate_lines[("top", net)]]
-        trunk(top, axis + side * 8, min(taps[0][0], pins[pin] - 0.5), max(taps[1][1], pins[pin] + 0.5), taps)
-    trunk(top, axis, cmc_line[0], pins["CMC"] + 0.5, [cmc_line], width=0.8)
+        trunk(top, feeds[pin], min(taps[0][0], pins[pin] - 0.5), max(taps[1][1], pins[pin] + 0.5), taps)
+    trunk(top, axis, cmc_line[0], pins["VOP"] + 0.5, [cmc_line], width=0.8)
 
     # RIGHT PINS
+    # Each feed of a pair starts at the trunk further from the edge, so the two are of one length
+    # and each crosses the other's trunk once.
+    starts = {"VOP": feeds["VON"], "VON": feeds["VON"], "VIN": feeds["VIN"], "VIP": feeds["VIN"], "CMC": feeds["CMC"]}
     for name, y in pins.items():
         x = feeds[name]
         via_stack(top, 3, 4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        rect(top, "Metal4", x - 0.4, y - 0.5, width, y + 0.5)
+        rect(top, "Metal4", starts[name] - 0.4, y - 0.5, width, y + 0.5)
         via_stack(top, 3, 4, width - 2.0, y - 0.5, width, y + 0.5)
         rect(top, "Metal3", width - 2.0, y - 1.0, width, y + 1.0)
         label(top, "Metal3", name, width - 2.0, y - 1.0, width, y + 1.0)
@@ -421,20 +256,22 @@ def draw_network(layout):
     nmos_x, pmos_x = 197.0, 205.0
     slot_y, slot_pitch = 38.0, 2.4
 
-    # Every capacitor group is point symmetric about the array centre. Ci1 fills rows 1 to 4
-    # as top-plate strips, P N N P; the other groups share rows 0 and 5.
+    # The array is point symmetric about its centre with P and N exchanged. Ci1 fills rows 1 to 4 as
+    # top-plate strips, P N P N, so each side has one row beside a mixed row and one inside, and
+    # the same joiner length; the other groups share rows 0 and 5.
     plates = {
         "CIP": ("sum_p", "OUTP"), "CIN": ("sum_n", "OUTN"), "CSP": ("tp", "bp"), "CSN": ("tn", "bn"),
         "CCP": ("OUTP", "cmc"), "CCN": ("OUTN", "cmc"), "CMP": ("cma_p", "cmb_p"), "CMN": ("cma_n", "cmb_n"),
     }
-    ci_rows = {1: "CIP", 2: "CIN", 3: "CIN", 4: "CIP"}
+    ci_rows = {1: "CIP", 2: "CIN", 3: "CIP", 4: "CIN"}
     upper_mix = ["CMP", "CCP", "CSP", "CSN", "CSP", "CSN", "CCN", "CMN"]
     lower_mix = upper_mix[::-1]
 
     # Nets in mirrored order, so each P net has the neighbours of its N twin
     channel = ["bp", "cmb_p", "cma_p", "OUTP", "tp", "cmc", "tn", "OUTN", "cma_n", "cmb_n", "bn"]
-    joiners = {"OUTP": (3.0, mid + 16), "sum_p": (4.0, mid + 8), "cmc": (5.0, mid),
-               "sum_n": (6.0, mid - 8), "OUTN": (7.0, mid - 16)}
+    # Joiners of a pair side by side, so their runs to the array differ by one joiner pitch
+    joiners = {"OUTP": (3.0, mid + 16), "OUTN": (3.6, mid - 16), "sum_p": (4.2, mid + 8),
+               "sum_n": (4.8, mid - 8), "cmc": (5.4, mid)}
     ports = ["VCMI", "VCM", "VBN", "INP", "INN", "VREFP", "VREFN", "P1", "P1B", "P2", "P2B", "P1E", "P1EB",
              "P2E", "P2EB", "P1I", "P1IB", "P1T", "P1TB", "P2D", "P2DB", "P2ND", "P2NDB", "RSTI", "RSTIB"]
     tracks = channel[:4] + ["sum_p", "tp", "cmc", "tn", "sum_n"] + channel[7:] + ports
@@ -535,13 +372,14 @@ def draw_network(layout):
         rect(top, "Metal3", joiners[bottom_net][0] - 0.2, y - 0.15, x, y + 0.15)
         joiner_ys[bottom_net].append(y)
 
-        # one summing row of each side also feeds the top-plate and reset switches
-        if row in (2, 4):
+        # The inner summing row of each side also feeds the top-plate and reset switches. Both feeds
+        # run to the further summing track, so they are of one length and each crosses the other's.
+        if row in (2, 3):
             x, y = x2 + gap_via, y0 + 3.0
             rect(top, "TopMetal1", x2 - 0.5, y - 0.82, x, y + 0.82)
             top_via(top, x, y)
             via(top, 4, 5, x, y)
-            rect(top, "Metal4", x, y - 0.15, track_x[top_net] + 0.2, y + 0.15)
+            rect(top, "Metal4", x, y - 0.15, max(track_x["sum_p"], track_x["sum_n"]) + 0.2, y + 0.15)
             via(top, 3, 4, track_x[top_net], y)
             track_ys[top_net].append(y)
 
@@ -633,6 +471,8 @@ def draw_network(layout):
             rect(top, "Metal3", x - 0.3, pin_y - 0.75, x + 0.3, pin_y + 0.75)
             label(top, "Metal3", net, x - 0.3, pin_y - 0.75, x + 0.3, pin_y + 0.75)
         rect(top, "Metal3", x - 0.15, low, x + 0.15, high)
+        if net in ("tp", "tn", "bp", "bn"):
+            name_net(top, "Metal3", net, x, (low + high) / 2)
 
     # SUPPLY RAILS
     for net, y in (("VSS", 0.0), ("AVDD", height - 2.0)):
@@ -672,7 +512,8 @@ def draw_integrator1(layout, ota, network):
         label(top, "Metal2", name, ota_box.width(), low, left, high)
 
     # PORTS OF THE LEAVES
-    # Every other port is a pin of one leaf, labelled again here on a copy of its pin shape.
+    # Every other port is a pin of one leaf, labelled again here on a copy of its pin shape. A text
+    # with no pin shape names an inner net of its leaf and stays there.
     inner = {"VSS", "AVDD", "OUTP", "OUTN", "sum_p", "sum_n", "cmc", "VIP", "VIN", "VOP", "VON", "CMC"}
     for leaf, shift in ((ota, db.DVector(0, lift)), (network, db.DVector(left, 0))):
         for metal in ("Metal3", "Metal4"):
@@ -683,7 +524,9 @@ def draw_integrator1(layout, ota, network):
                 if name in inner:
                     continue
                 where = text.text_dpos
-                box = next(pin.dbox for pin in pins if pin.dbox.contains(where))
+                box = next((pin.dbox for pin in pins if pin.dbox.contains(where)), None)
+                if box is None:
+                    continue
                 box = box.moved(shift)
                 label(top, metal, name, box.left, box.bottom, box.right, box.top)
                 rect(top, metal, box.left, box.bottom, box.right, box.top)
@@ -694,15 +537,9 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     ota, network = draw_ota1(layout), draw_network(layout)
-    whole = draw_integrator1(layout, ota, network)
-    os.makedirs("build/gds", exist_ok=True)
-    for cell in (ota, network, whole):
-        options = db.SaveLayoutOptions()
-        options.clear_cells()
-        options.add_cell(cell.cell_index())
-        layout.write(f"build/gds/{cell.name}.gds", options)
-        box = cell.dbbox()
-        print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
+    write(layout, [ota, network, draw_integrator1(layout, ota, network)])
+    print_pairs(layout, ota, [("VIP", "VIN"), ("VOP", "VON"), ("FOLDP", "FOLDN"), ("TOPP", "TOPN")])
+    print_pairs(layout, network, [("sum_p", "sum_n"), ("OUTP", "OUTN"), ("INP", "INN"), ("tp", "tn"), ("bp", "bn")])
 
 
 if __name__ == "__main__":
