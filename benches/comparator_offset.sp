@@ -8,18 +8,19 @@ VAVDD avdd 0 PWL(0 0 {ramp} {vdd})
 VDVDD dvdd 0 PWL(0 0 {ramp} {vddd})
 
 * BENCH PHASES
-* P1, P2 and RSTL as the clock generator drives them at tt into the top-level loads (comparator_decide),
+* P1, P2 and RSTL as the drawn clock generator drives them at tt into the top-level loads (clock_phases),
 * edges included: a full-swing ramp a fixed time after each edge of CLK. The generator itself would
-* triple the run time. RSTL falls with the fifth rising edge, where the first decision of the schedule is made.
-.param p1_start=9.68n p1_rise=0.66n p1_fall=1.47n p1_end=248.83n
-+ p2_start=253.98n p2_rise=0.59n p2_fall=1.38n p2_end={period+4.55n}
+* triple the run time. RSTL falls after the P2 fall of the fifth rising edge, before the first decision
+* of the schedule.
+.param p1_start=10.74n p1_rise=1.06n p1_fall=2.47n p1_end=248.73n
++ p2_start=255.21n p2_rise=1.03n p2_fall=2.47n p2_end={period+4.16n}
 VP1U p1_unit 0 PULSE(0 1 {p1_start} {p1_rise} {p1_fall} {p1_end-p1_start-p1_rise} {period})
 BP1 p1_source 0 V=v(p1_unit)*v(avdd)
 RP1 p1_source p1 100
 VP2U p2_unit 0 PULSE(0 1 {p2_start} {p2_rise} {p2_fall} {p2_end-p2_start-p2_rise} {period})
 BP2 p2_source 0 V=v(p2_unit)*v(avdd)
 RP2 p2_source p2 100
-VRSTLU rstl_unit 0 PWL(0 1 {5*period+1.82n} 1 {5*period+3.07n} 0)
+VRSTLU rstl_unit 0 PWL(0 1 {5*period+6.45n} 1 {5*period+6.70n} 0)
 BRSTL rstl_source 0 V=v(rstl_unit)*v(avdd)
 RRSTL rstl_source rstl 100
 

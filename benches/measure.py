@@ -153,14 +153,15 @@ def zero_output_error(output, error):
     return float(error[0] - output[0] * slope), float(1 / slope)
 
 
-def settling(time, value, start, stop, tolerance):
+def settling(time, value, start, stop, tolerance, held=None):
     """Time from start for value to stay within tolerance (a share of the step) of its value at stop,
-    and the overshoot beyond that final value in percent of the step."""
+    and the overshoot beyond that final value in percent of the step. The step is taken from the value
+    at held (start if not given), a time before any edge of the phase can move it."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError("the settling window holds too few points")
     t, v = time[inside], value[inside]
-    final, initial = float(sample(time, value, stop)[0]), float(sample(time, value, start)[0])
+    final, initial = float(sample(time, value, stop)[0]), float(sample(time, value, start if held is None else held)[0])
     step = final - initial
     if step == 0:
         raise MeasureError("the output did not step")
@@ -175,6 +176,17 @@ def settling(time, value, start, stop, tolerance):
         settled = float(t[last] + (band - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])) - start
     beyond = np.max((v - final) * math.copysign(1.0, step))
     return settled, max(0.0, float(beyond) / abs(step) * 100)
+
+
+def steady(time, value, start, stop, tolerance):
+    """Fails where value moves by more than tolerance between start and stop: a source edge inside a
+    measured window."""
+    inside = (time > start) & (time < stop)
+    window = np.concatenate((sample(time, value, start), value[inside], sample(time, value, stop)))
+    if window.max() - window.min() > tolerance:
+        moved = time[inside][np.argmax(np.abs(value[inside] - window[0]) > tolerance)] if np.any(inside) else start
+        raise MeasureError(f"a source moves by {window.max() - window.min():.4g} V at {moved:.4g} s, inside the"
+                           f" window from {start:.4g} to {stop:.4g} s")
 
 
 # CLOCK PHASES
@@ -197,6 +209,66 @@ def smallest_gap(time, leaving, entering, level, period):
     if not gaps:
         raise MeasureError("the phases never hand over")
     return float(min(gaps))
+
+
+def phase_leads(time, early, mains, level, period):
+    """Time from the nearest fall of an early phase to each fall of its main phases, positive where the early
+    phase falls first. A main phase that stays low (a gated phase that is idle) gives no lead, and a main
+    fall with no early fall within a quarter period fails."""
+    early_falls = crossings(time, early, level, -1)
+    leads = []
+    for main in mains:
+        for fall in crossings(time, main, level, -1):
+            before = early_falls[(early_falls <= fall + period / 4) & (early_falls >= fall - period / 4)]
+            if not before.size:
+                raise MeasureError(f"a main phase falls at {fall:.4g} s with no early phase falling near it")
+            leads.append(fall - before[np.argmin(np.abs(before - fall))])
+    if not leads:
+        raise MeasureError("no main phase falls")
+    return np.array(leads)
+
+
+def sustained_excursion(time, value, ceiling, hold, step):
+    """Largest excursions of value above ceiling and below zero that last at least hold: the greatest levels
+    beyond the rail that value stays past for a whole window of length hold. The waveform is taken as
+    straight between its points and sampled every step. Returns (above, below), each at least zero."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    ceiling = np.broadcast_to(np.asarray(ceiling, dtype=float), value.shape)
+    if time.size < 2 or time.size != value.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform needs two or more points at rising times")
+    if not np.all(np.isfinite(value)) or not np.all(np.isfinite(ceiling)):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if not 0 < step < hold:
+        raise MeasureError("the sampling step must be positive and shorter than the hold time")
+    if time[-1] - time[0] < hold:
+        raise MeasureError("the waveform is shorter than the hold time")
+    grid = np.arange(time[0], time[-1], step)
+    width = int(math.ceil(hold / step)) + 1
+    found = []
+    for beyond in (np.interp(grid, time, value) - np.interp(grid, time, ceiling), -np.interp(grid, time, value)):
+        lasting = np.lib.stride_tricks.sliding_window_view(beyond, width).min(axis=1)
+        found.append(max(0.0, float(lasting.max())))
+    return tuple(found)
+
+
+def kept_at_decision(time, value, strobe, outputs, level, before, least):
+    """Share of value that is left when a latch decides: value where the first of the latch's outputs
+    falls through level after each rise of strobe, over value a time before that rise. Strobes where
+    value lies within least of zero are passed over. Returns one share a decision."""
+    shares = []
+    falls = np.sort(np.concatenate([crossings(time, output, level, -1) for output in outputs]))
+    rises = crossings(time, strobe, level, +1)
+    for rise in rises[rises - before > time[0]]:
+        start = float(sample(time, value, rise - before)[0])
+        if abs(start) < least:
+            continue
+        after = falls[falls > rise]
+        if not after.size or after[0] - rise > (rises[1] - rises[0]) / 2:
+            raise MeasureError(f"the latch does not decide after the strobe at {rise:.4g} s")
+        shares.append(float(sample(time, value, after[0])[0]) / start)
+    if not shares:
+        raise MeasureError(f"no strobe finds the input beyond {least:g} of zero")
+    return np.array(shares)
 
 
 # LOOP GAIN

@@ -22,7 +22,9 @@ CDOUT dout 0 20f $ counter input
 * the design failure notes). Most steps fall at the clock edges, where the truncation error, not the
 * largest step, sets them. ngspice's own sparse solver, not KLU: with the extracted leaves of
 * integrator 1, KLU took three times as long.
-.options method=trap reltol=1e-4
+* The voltage tolerance is 10 uV, far below any decision of the run, because at the default 1 uV the
+* run at ss_cold with the drawn clock generator stopped at a P1 edge with "timestep too small".
+.options method=trap reltol=1e-4 vntol=1e-5
 .tran 1n {137.3*period} 0 10n uic
 
 .control

@@ -12,6 +12,7 @@ from measure import MeasureError, column, read_table
 
 PERIOD = 1 / 2.048e6
 CYCLES = 128
+HELD_BEFORE = 5e-9     # X1 before a phase 2, inside the gap or the end of phase 1, where it holds
 
 
 def table(name):
@@ -96,7 +97,8 @@ def ota1_dc():
     output, error, common_in = x1_and_error(data, ends)
     gain, offset = measure.incremental_gain(output, error)
     common_out = measure.sample(time, (column(data, "v(x1p)") + column(data, "v(x1n)")) / 2, ends)
-    return {"gain_db": 20 * np.log10(gain), "vos_mv": offset * 1e3, "swing_low_v": float(output.min()),
+    return {"gain_db": 20 * np.log10(gain), "vos_mv": offset * 1e3, "vos_magnitude_uv": abs(offset) * 1e6,
+            "swing_low_v": float(output.min()),
             "swing_high_v": float(output.max()), "span_v": float(min(-output.min(), output.max())),
             "vcm_in_v": float(common_in.mean()), "vcm_out_v": float(common_out.mean())}
 
@@ -112,16 +114,22 @@ def integrator1_settle():
         raise MeasureError("no phase 2 follows the release of reset")
     if starts.size < 5 or ends.size < 5:
         raise MeasureError(f"the run holds {min(starts.size, ends.size)} of the 5 phases 2 after reset")
+    for source in ("v(inp_source)", "v(inn_source)", "v(d_source)"):
+        for k in (0, 4):
+            measure.steady(time, column(data, source), starts[k], ends[k], 1e-3)
+    # The step is taken from X1 held before the phase: the bottom plates may switch before the early
+    # phase closes the summing node, and X1 moves from then on.
+    held = starts - HELD_BEFORE
     output = column(data, "v(x1p)") - column(data, "v(x1n)")
-    settle, overshoot = measure.settling(time, output, starts[0], ends[0], 1e-3)
-    step = float(measure.sample(time, output, ends[0])[0] - measure.sample(time, output, starts[0])[0])
+    settle, overshoot = measure.settling(time, output, starts[0], ends[0], 1e-3, held[0])
+    step = float(measure.sample(time, output, ends[0])[0] - measure.sample(time, output, held[0])[0])
 
     # The fifth phase 2 repeats the step from the edge of the swing, where the kick against the step
     # takes each output furthest from the common mode.
-    edge_settle, edge_overshoot = measure.settling(time, output, starts[4], ends[4], 1e-3)
+    edge_settle, edge_overshoot = measure.settling(time, output, starts[4], ends[4], 1e-3, held[4])
     window = (time >= starts[4]) & (time <= ends[4])
     sides = np.concatenate((column(data, "v(x1p)")[window], column(data, "v(x1n)")[window]))
-    edge_step = float(measure.sample(time, output, ends[4])[0] - measure.sample(time, output, starts[4])[0])
+    edge_step = float(measure.sample(time, output, ends[4])[0] - measure.sample(time, output, held[4])[0])
     edge_kick = float(output[window].min() if edge_step > 0 else output[window].max())
 
     # Gaps are taken once the supply is up, from the cycle before the integrators leave reset.
@@ -137,7 +145,7 @@ def integrator1_settle():
               measure.smallest_gap(time[running], two, one, vdd / 2, PERIOD))
     return {"settle_ns": settle * 1e9, "overshoot_pct": overshoot, "step_v": step, "gap_ns": gap * 1e9,
             "edge_settle_ns": edge_settle * 1e9, "edge_overshoot_pct": edge_overshoot,
-            "edge_start_v": float(measure.sample(time, output, starts[4])[0]),
+            "edge_start_v": float(measure.sample(time, output, held[4])[0]),
             "edge_kick_v": edge_kick, "edge_step_v": edge_step,
             "edge_side_low_v": float(sides.min()), "edge_side_high_v": float(sides.max())}
 
@@ -174,6 +182,123 @@ def integrator_start():
     errors = [abs(float(measure.sample(time, (column(data, f"v({p})") + column(data, f"v({n})")) / 2, at)[0]) - common)
               for p, n in (("xdut.x1p", "xdut.x1n"), ("xdut.x2p", "xdut.x2n"))]
     return {"cm_error_mv": max(errors) * 1e3, "cm_error1_mv": errors[0] * 1e3, "cm_error2_mv": errors[1] * 1e3}
+
+
+# CLOCK DRIVE
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+RAIL_HOLD = 1e-9       # a gate's overshoot at an edge is shorter than this
+RAIL_STEP = 0.02e-9
+STROBE_BEFORE = 2e-9   # X2 is taken this long before P1 rises, ahead of any kick
+
+
+def element_nets(words):
+    """Nets of one element line: every word after the name that is not a parameter, less the model."""
+    nets = [word.lower() for word in words[1:] if "=" not in word]
+    return nets[:-1]
+
+
+def subcircuit(lines, name):
+    """Ports and element lines of one subcircuit, and the inner nets of each gate defined inside it."""
+    inside, found, ports, nested, gates = False, [], None, None, {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and not inside and words[1].lower() == name.lower():
+            inside, ports = True, [word.lower() for word in words[2:] if "=" not in word]
+        elif head == ".subckt" and inside:
+            nested = (words[1].lower(), {word.lower() for word in words[2:] if "=" not in word}, set())
+        elif head == ".ends" and inside and nested:
+            gates[nested[0]] = nested[2] - nested[1]
+            nested = None
+        elif head == ".ends" and inside:
+            return ports, found, gates
+        elif inside and nested and head[0] in "xmrc":
+            nested[2].update(element_nets(words))
+        elif inside and head[0] in "xmrc":
+            found.append(words)
+    raise MeasureError(f"{name} has no complete subcircuit")
+
+
+def cell_nets(cell, instance, parent="modulator", folder=CELLS):
+    """Names under which a bench of the parent (instance XDUT, its ports on nets of the same names) saves
+    every net of one of its cells: the parent's nets for the cell's ports, the instance's own names for its
+    inner nets. Supplies are left out. A gate defined inside the cell must have no inner net, because
+    its extraction and its schematic would name that net differently."""
+    def logical(path):
+        return (path.read_text().replace("\n+", " ")).splitlines()
+
+    ports, lines, gates = subcircuit(logical(folder / f"{cell}.spice"), cell)
+    hidden = {gate: sorted(nets) for gate, nets in gates.items() if nets}
+    if hidden:
+        raise MeasureError(f"gates inside {cell} have inner nets that no bench can name: "
+                           + "; ".join(f"{gate} ({', '.join(nets)})" for gate, nets in hidden.items()))
+    parent_ports, top, _ = subcircuit(logical(folder / f"{parent}.spice"), parent)
+    calls = [words for words in top if words[0].lower() == instance.lower()]
+    if len(calls) != 1:
+        raise MeasureError(f"{parent} has {len(calls)} instances named {instance}")
+    outer = element_nets(calls[0])
+    if len(outer) != len(ports):
+        raise MeasureError(f"{instance} connects {len(outer)} nets to the {len(ports)} ports of {cell}")
+    nets = {net for words in lines for net in element_nets(words)}
+    outside = dict(zip(ports, outer))
+    names = set()
+    for net in nets:
+        if net not in outside:
+            names.add(f"xdut.{instance.lower()}.{net}")
+        elif outside[net] in parent_ports:
+            names.add(outside[net])
+        else:
+            names.add(f"xdut.{outside[net]}")
+    return names - {"avdd", "vss", "dvdd"}
+
+
+def clock_phases():
+    data = {name.removeprefix("v(").removesuffix(")"): values for name, values in table("clock_phases").items()}
+    time, vdd = column(data, "time"), column(data, "avdd")
+    level = float(vdd[-1]) / 2
+    ramp_end = float(time[np.nonzero(vdd >= 0.999 * float(vdd[-1]))[0][0]])
+
+    # NODES BEYOND THE RAILS
+    wanted = cell_nets("clock_generator", "XCK") | cell_nets("dac_driver", "XDAC")
+    missing = sorted(name for name in wanted if name not in data)
+    if missing:
+        raise MeasureError(f"the run saved no {', '.join(missing)}")
+    after = time >= ramp_end
+    each = {name: measure.sustained_excursion(time[after], data[name][after], vdd[after], RAIL_HOLD, RAIL_STEP)
+            for name in sorted(wanted)}
+    with open(Path(os.environ.get("SIGNOFF_DIR", ".")) / "rail_excursions.csv", "w") as out:
+        out.write("net,above_avdd_mv,below_vss_mv\n")
+        out.writelines(f"{name},{above * 1e3:.2f},{below * 1e3:.2f}\n" for name, (above, below) in each.items())
+    above = max(value[0] for value in each.values())
+    below = max(value[1] for value in each.values())
+
+    # EARLY-PHASE LEADS AND GAPS
+    running = time > ramp_end
+
+    def phases(names):
+        return [data[f"xdut.{name}"][running] if not name.endswith("b") else vdd[running] - data[f"xdut.{name}"][running]
+                for name in names]
+
+    t = time[running]
+    lead1 = measure.phase_leads(t, *phases(["p1e"]), phases(["p1", "p1b", "p1i", "p1ib", "p1t", "p1tb"]), level, PERIOD)
+    lead2 = measure.phase_leads(t, *phases(["p2e"]), phases(["p2", "p2b", "p2d", "p2db", "p2nd", "p2ndb"]), level, PERIOD)
+    one = phases(["p1", "p1b", "p1e", "p1eb", "p1i", "p1ib", "p1t", "p1tb"])
+    two = phases(["p2", "p2b", "p2e", "p2eb", "p2d", "p2db", "p2nd", "p2ndb"])
+    gap = min(measure.smallest_gap(t, one, two, level, PERIOD), measure.smallest_gap(t, two, one, level, PERIOD))
+
+    # X2 AS THE COMPARATOR DECIDES
+    # Integrator 2's CMFB capacitors meet its outputs at the same P1 edge that strobes the comparator.
+    kept = measure.kept_at_decision(t, (data["xdut.x2p"] - data["xdut.x2n"])[running], data["xdut.p1"][running],
+                                    [data["xdut.xq.outp"][running], data["xdut.xq.outn"][running]], level,
+                                    STROBE_BEFORE, 0.05)
+    return {"x2_kept_pct": kept.min() * 100, "rail_excursion_mv": max(above, below) * 1e3, "above_avdd_mv": above * 1e3, "below_vss_mv": below * 1e3,
+            "lead1_min_ns": lead1.min() * 1e9, "lead1_max_ns": lead1.max() * 1e9,
+            "lead2_min_ns": lead2.min() * 1e9, "lead2_max_ns": lead2.max() * 1e9,
+            "lead_min_ns": min(lead1.min(), lead2.min()) * 1e9, "lead_max_ns": max(lead1.max(), lead2.max()) * 1e9,
+            "gap_ns": gap * 1e9}
 
 
 # SWEEPS
@@ -292,7 +417,7 @@ BENCHES = {"modulator_dc": modulator_dc, "modulator_transfer": modulator_transfe
            "integrator1_settle": integrator1_settle, "integrator_start": integrator_start,
            "integrator1_loop": lambda: loop("integrator1_loop"), "integrator2_loop": lambda: loop("integrator2_loop"),
            "ota1_offset": ota1_offset, "comparator_decide": comparator_decide, "comparator_offset": comparator_offset,
-           "reset_sweep": reset_sweep}
+           "reset_sweep": reset_sweep, "clock_phases": clock_phases}
 
 
 def main(argv):

@@ -1,7 +1,8 @@
 .subckt bias AVDD VSS IREF VBP VBPC VBNC VBN VCMI
 
 * REFERENCE MIRROR
-XREF IREF IREF VSS VSS sg13_hv_nmos w=6u l=5u $ diode for the 10 uA reference
+XREF1 IREF IREF VSS VSS sg13_hv_nmos w=3u l=5u $ diode for the 10 uA reference, 6 um as two 3 um segments of the mirror row
+XREF2 IREF IREF VSS VSS sg13_hv_nmos w=3u l=5u $ second segment of the reference diode
 XMIRP VBP IREF VSS VSS sg13_hv_nmos w=3u l=5u $ 5 uA for the source gate diode
 XMIRC VBPC IREF VSS VSS sg13_hv_nmos w=3u l=5u $ 5 uA for the PMOS cascode gate
 

@@ -32,7 +32,7 @@ XCASPN VON VBPC TOPN AVDD sg13_hv_pmos w=20u l=0.8u ng=2 $ 20 uA, short for a lo
 XCASPP VOP VBPC TOPP AVDD sg13_hv_pmos w=20u l=0.8u ng=2 $ matches XCASPN
 
 * TOP SOURCES
-XTOPN TOPN VBP AVDD AVDD sg13_hv_pmos w=24u l=4u ng=3 $ 20 uA, 96 um2 with gm 0.13 of the input pair
-XTOPP TOPP VBP AVDD AVDD sg13_hv_pmos w=24u l=4u ng=3 $ matches XTOPN
+XTOPN TOPN VBP AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 $ 20 uA, 96 um2 with gm 0.13 of the input pair; four 6 um fingers, common-centroid with XTOPP
+XTOPP TOPP VBP AVDD AVDD sg13_hv_pmos w=24u l=4u ng=4 $ matches XTOPN
 
 .ends ota1

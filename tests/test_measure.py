@@ -203,6 +203,116 @@ def test_overlap_reads_negative_and_idle_phases_are_passed_over():
         measure.smallest_gap(time, [idle], [idle], 1.65, PERIOD)
 
 
+# SOURCE EDGES
+
+def test_a_source_edge_inside_a_window_fails_and_one_outside_passes():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time < 40e-9, 1.0, 2.0)
+    measure.steady(time, value, 50e-9, 90e-9, 1e-3)
+    measure.steady(time, value, 0, 39e-9, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.steady(time, value, 30e-9, 60e-9, 1e-3)
+
+
+# RAILS AND EARLY PHASES
+
+def pulse(time, start, width, height):
+    return np.where((time >= start) & (time < start + width), height, 0.0)
+
+
+def test_lasting_excursion_above_the_supply_and_below_ground():
+    time = np.arange(0, 200e-9, 0.1e-9)
+    value = 3.3 + pulse(time, 50e-9, 5e-9, 0.24) - pulse(time, 120e-9, 3e-9, 3.6)
+    above, below = measure.sustained_excursion(time, value, 3.3, 1e-9, 0.02e-9)
+    assert above == pytest.approx(0.24, abs=0.005)
+    assert below == pytest.approx(0.30, abs=0.005)
+
+
+def test_a_short_spike_is_passed_over_and_a_lower_plateau_is_taken():
+    time = np.arange(0, 200e-9, 0.05e-9)
+    value = 1.0 + pulse(time, 20e-9, 0.5e-9, 3.0) + pulse(time, 100e-9, 4e-9, 2.42)
+    above, below = measure.sustained_excursion(time, value, 3.3, 1e-9, 0.02e-9)
+    assert above == pytest.approx(0.12, abs=0.005)
+    assert below == 0.0
+
+
+def test_the_ceiling_follows_a_changing_supply():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    supply = np.where(time < 50e-9, 3.0, 3.6)
+    above, _ = measure.sustained_excursion(time, np.full(time.size, 3.4), supply, 1e-9, 0.02e-9)
+    assert above == pytest.approx(0.4, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_larger_of_two_excursions_is_found_in_either_order(order):
+    time = np.arange(0, 300e-9, 0.1e-9)
+    heights = (0.1, 0.3) if order else (0.3, 0.1)
+    value = 3.3 + pulse(time, 50e-9, 10e-9, heights[0]) + pulse(time, 200e-9, 10e-9, heights[1])
+    assert measure.sustained_excursion(time, value, 3.3, 1e-9, 0.02e-9)[0] == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("time, value, hold", [
+    (np.array([0.0, 1e-9, 1e-9]), np.zeros(3), 0.5e-9),
+    (np.linspace(0, 1e-6, 11), np.append(np.zeros(10), np.nan), 1e-9),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), 5e-9),
+    (np.linspace(0, 1e-6, 11), np.zeros(10), 1e-9),
+])
+def test_excursion_refuses_garbled_waveforms(time, value, hold):
+    with pytest.raises(MeasureError):
+        measure.sustained_excursion(time, value, 3.3, hold, 0.02e-9)
+
+
+def square(time, rise, fall, vdd=3.3):
+    phase = time % PERIOD
+    return np.where((phase >= rise) & (phase < fall), vdd, 0.0)
+
+
+def test_leads_of_early_phases_over_their_main_phases():
+    time = np.arange(0, 3 * PERIOD, 0.05e-9)
+    early = square(time, 5e-9, 230e-9)
+    mains = [square(time, 5e-9, 232.5e-9), square(time, 6e-9, 233.1e-9), np.zeros(time.size)]
+    leads = measure.phase_leads(time, early, mains, 1.65, PERIOD)
+    assert leads.min() == pytest.approx(2.5e-9, abs=0.05e-9)
+    assert leads.max() == pytest.approx(3.1e-9, abs=0.05e-9)
+
+
+def test_a_main_phase_that_falls_first_reads_negative():
+    time = np.arange(0, 2 * PERIOD, 0.05e-9)
+    leads = measure.phase_leads(time, square(time, 5e-9, 230e-9), [square(time, 5e-9, 228e-9)], 1.65, PERIOD)
+    assert leads.max() == pytest.approx(-2e-9, abs=0.05e-9)
+
+
+def test_leads_fail_without_an_early_fall_or_any_main_fall():
+    time = np.arange(0, 2 * PERIOD, 0.05e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_leads(time, np.zeros(time.size), [square(time, 5e-9, 228e-9)], 1.65, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.phase_leads(time, square(time, 5e-9, 230e-9), [np.zeros(time.size)], 1.65, PERIOD)
+
+
+def test_share_of_the_input_left_when_the_latch_decides():
+    time = np.arange(0, 3 * PERIOD, 0.05e-9)
+    strobe = square(time, 10e-9, 240e-9)
+    phase = time % PERIOD
+    dip = np.where((phase > 10e-9) & (phase < 40e-9), 0.25 * (1 - (phase - 10e-9) / 30e-9), 0.0)
+    value = np.select([time < PERIOD, time < 2 * PERIOD], [0.4, -0.2], 0.01) * (1 - dip)
+    late = np.where((phase > 12e-9) & (phase < 240e-9), 0.0, 3.3)
+    early = np.where((phase > 16e-9) & (phase < 240e-9), 0.0, 3.3)
+    shares = measure.kept_at_decision(time, value, strobe, [late, early], 1.65, 2e-9, 0.05)
+    assert shares == pytest.approx([1 - 0.25 * 28 / 30] * 2, abs=0.01)
+    shares = measure.kept_at_decision(time, value, strobe, [early, late], 1.65, 2e-9, 0.05)
+    assert shares.size == 2 and shares.min() == pytest.approx(1 - 0.25 * 28 / 30, abs=0.01)
+
+
+def test_share_fails_when_the_latch_never_decides_or_the_input_stays_at_zero():
+    time = np.arange(0, 2 * PERIOD, 0.05e-9)
+    strobe = square(time, 10e-9, 240e-9)
+    with pytest.raises(MeasureError):
+        measure.kept_at_decision(time, np.full(time.size, 0.3), strobe, [np.full(time.size, 3.3)], 1.65, 2e-9, 0.05)
+    with pytest.raises(MeasureError):
+        measure.kept_at_decision(time, np.zeros(time.size), strobe, [1 - strobe], 1.65, 2e-9, 0.05)
+
+
 # LOOP GAIN
 
 def two_pole(frequency, t0, f1, f2):

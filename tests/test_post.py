@@ -89,6 +89,7 @@ def test_ota1_gain_and_offset_from_the_walk(tmp_path, gain_db, offset_mv):
     assert code == 0
     assert figures["gain_db"] == pytest.approx(gain_db, abs=0.05)
     assert figures["vos_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert figures["vos_magnitude_uv"] == pytest.approx(abs(offset_mv) * 1e3, abs=1)
     assert figures["swing_low_v"] == pytest.approx(-0.7, abs=1e-6)
     assert figures["swing_high_v"] == pytest.approx(0.7, abs=1e-6)
     assert figures["span_v"] == pytest.approx(0.7, abs=1e-6)
@@ -113,16 +114,17 @@ def test_ones_and_power_of_the_counted_window(tmp_path):
     assert figures["power_mw"] == pytest.approx(3.3 * 0.265 + 1.2 * 0.002, rel=1e-4)
 
 
-def write_settling(folder, tau, edge_tau, kick, vdd=3.3, step=0.1e-9):
+def write_settling(folder, tau, edge_tau, kick, vdd=3.3, step=0.1e-9, edges=(8.1, 10.1, 11.1), early=0.0):
     """An integrator1_settle table: phases with 4 ns gaps, X1 settling exponentially from 0 to 0.5 V in the
     first phase 2 after reset, walked to -0.7 V, and stepped to -0.2 V in the fifth phase 2 after a
-    triangular kick of the given depth from 1 to 6 ns into it."""
+    triangular kick of the given depth from 1 to 6 ns into it. The input sources change at the given
+    times in periods. X1 starts to move the given time before the early phase 2 rises."""
     time = np.arange(0, 12.4 * PERIOD, step)
     phase = time % PERIOD
     cycle = np.floor(time / PERIOD)
     one = np.where((phase > 2e-9) & (phase < PERIOD / 2 - 2e-9), vdd, 0.0)
     two = np.where((phase > PERIOD / 2 + 2e-9) & (phase < PERIOD - 2e-9), vdd, 0.0)
-    since = phase - (PERIOD / 2 + 2e-9)
+    since = phase - (PERIOD / 2 + 2e-9) + early
     output = np.zeros_like(time)
     levels = {7: (0.0, 0.5), 8: (0.5, 0.0), 9: (0.0, -0.5), 10: (-0.5, -0.7), 11: (-0.7, -0.2)}
     for k, (start, final) in levels.items():
@@ -139,6 +141,9 @@ def write_settling(folder, tau, edge_tau, kick, vdd=3.3, step=0.1e-9):
         output[after & (cycle > k)] = final
     columns = {"time": time, "v(clk)": np.where(phase < PERIOD / 2, vdd, 0.0), "v(rst)": np.where(time < 6.75 * PERIOD, vdd, 0.0),
                "v(x1p)": 1.5 + output / 2, "v(x1n)": 1.5 - output / 2}
+    level = np.select([time < edges[0] * PERIOD, time < edges[1] * PERIOD, time < edges[2] * PERIOD], [1.0, -1.0, 0.2], 1.0)
+    columns |= {"v(inp_source)": 1.5 + level / 2, "v(inn_source)": 1.5 - level / 2,
+                "v(d_source)": np.where((time > 8.1 * PERIOD) & (time < 11.1 * PERIOD), vdd, 0.0)}
     for name in ("p1", "p1e", "p1i"):
         columns[f"v({name})"], columns[f"v({name}b)"] = one, vdd - one
     for name in ("p2", "p2e", "p2nd"):
@@ -164,10 +169,114 @@ def test_settling_of_both_steps(tmp_path, tau, edge_tau):
     assert figures["gap_ns"] == pytest.approx(4, abs=0.2)
 
 
+def test_a_step_that_begins_before_the_early_phase_is_read_whole(tmp_path):
+    write_settling(tmp_path, 10e-9, 20e-9, kick=0.6, early=1.5e-9)
+    code, figures = run_post(tmp_path, "integrator1_settle")
+    assert code == 0
+    assert figures["step_v"] == pytest.approx(0.5, abs=3e-3)
+    assert figures["edge_step_v"] == pytest.approx(0.5, abs=3e-3)
+    assert figures["edge_start_v"] == pytest.approx(-0.7, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(10 * math.log(1000) - 1.5, abs=0.3)
+
+
+def test_settling_fails_on_an_input_edge_inside_a_measured_phase_2(tmp_path):
+    write_settling(tmp_path, 10e-9, 20e-9, kick=0.6, edges=(7.75, 10.1, 11.1))
+    code, figures = run_post(tmp_path, "integrator1_settle")
+    assert code != 0 and not figures
+
+
 def test_settling_fails_when_the_run_ends_early(tmp_path):
     write_settling(tmp_path, 10e-9, 20e-9, kick=0.6)
     path = tmp_path / "integrator1_settle.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(len(lines) * 0.8)]) + "\n")
     code, figures = run_post(tmp_path, "integrator1_settle")
+    assert code != 0 and not figures
+
+
+# CLOCK DRIVE
+
+sys.path.insert(0, str(BENCHES))
+import post  # noqa: E402
+
+
+def test_every_net_of_the_clock_cells_is_named_as_the_bench_saves_it():
+    names = post.cell_nets("clock_generator", "XCK") | post.cell_nets("dac_driver", "XDAC")
+    assert {"clk", "rst", "test", "xdut.p1", "xdut.p2ndb", "xdut.d"} <= names
+    assert not {"avdd", "vss", "xdut.avdd"} & names
+    inner = {name for name in names if name.startswith(("xdut.xck.", "xdut.xdac."))}
+    assert inner and all(name.count(".") == 2 for name in inner)
+
+
+def write_cells(folder, gate):
+    (folder / "top.spice").write_text(".subckt top AVDD VSS A Y\nXG AVDD VSS A mid driver\nXH AVDD VSS mid Y driver\n.ends top\n")
+    (folder / "driver.spice").write_text(".subckt driver AVDD VSS IN OUT\nx1 IN inner AVDD VSS gate\n"
+                                         "x2 inner OUT AVDD VSS gate\n" + gate + ".ends driver\n")
+
+
+def test_nets_of_a_cell_with_plain_gates(tmp_path):
+    write_cells(tmp_path, ".subckt gate a y vdd vss\nxp y a vdd vdd pm\nxn y a vss vss nm\n.ends gate\n")
+    assert post.cell_nets("driver", "XH", "top", tmp_path) == {"xdut.mid", "y", "xdut.xh.inner"}
+
+
+def test_a_gate_with_an_inner_net_fails(tmp_path):
+    write_cells(tmp_path, ".subckt gate a y vdd vss\nxp stack a vdd vdd pm\nxq y a stack vdd pm\n"
+                          "xn y a vss vss nm\n.ends gate\n")
+    with pytest.raises(post.MeasureError):
+        post.cell_nets("driver", "XH", "top", tmp_path)
+
+
+def write_clock_phases(folder, lifted=None, lift=0.0, dropped=None, vdd=3.3, step=0.05e-9):
+    """A clock_phases table: every net of the clock generator and DAC driver at zero but the phases, which
+    run with 3 ns gaps and fall 2.5 ns (phase 1) and 3.5 ns (phase 2) after their early phases, and one
+    net lifted above AVDD for 20 ns."""
+    time = np.arange(0, 6 * PERIOD, step)
+    share = np.clip(time / 1e-6, 0, 1)
+    phase = time % PERIOD
+    half = PERIOD / 2
+
+    def high(rise, fall):
+        return np.where((phase >= rise) & (phase < fall), vdd, 0.0)
+    columns = {"time": time, "v(avdd)": vdd * share}
+    for name in sorted(post.cell_nets("clock_generator", "XCK") | post.cell_nets("dac_driver", "XDAC")):
+        columns[f"v({name})"] = np.zeros(time.size)
+    waves = {"p1e": high(3e-9, half - 2.5e-9), "p1": high(3e-9, half), "p1i": high(3e-9, half),
+             "p2e": high(half + 3e-9, PERIOD - 3.5e-9), "p2": high(half + 3e-9, PERIOD),
+             "p2d": high(half + 3e-9, PERIOD)}
+    for name, wave in waves.items():
+        columns[f"v(xdut.{name})"] = wave
+        if f"v(xdut.{name}b)" in columns:
+            columns[f"v(xdut.{name}b)"] = vdd - wave
+    columns["v(xdut.x2p)"], columns["v(xdut.x2n)"] = np.full(time.size, 1.7), np.full(time.size, 1.3)
+    columns["v(xdut.xq.outp)"] = vdd - high(5e-9, half)
+    columns["v(xdut.xq.outn)"] = np.full(time.size, vdd)
+    columns["v(xdut.p2ndb)"] = np.full(time.size, vdd)
+    columns["v(xdut.p1tb)"] = np.full(time.size, vdd)
+    if lifted:
+        columns[f"v({lifted})"] = columns[f"v({lifted})"] + np.where((time > 2e-6) & (time < 2.02e-6), vdd + lift, 0.0)
+    if dropped:
+        del columns[f"v({dropped})"]
+    with open(folder / "clock_phases.txt", "w") as file:
+        file.write(" " + " ".join(columns) + "\n")
+        np.savetxt(file, np.column_stack(list(columns.values())), fmt="%.9e")
+
+
+def test_clock_phases_finds_a_lifted_node_and_the_leads(tmp_path):
+    inner = sorted(name for name in post.cell_nets("dac_driver", "XDAC") if name.startswith("xdut.xdac."))
+    write_clock_phases(tmp_path, lifted=inner[0], lift=0.24)
+    code, figures = run_post(tmp_path, "clock_phases")
+    assert code == 0
+    assert figures["above_avdd_mv"] == pytest.approx(240, abs=5)
+    assert figures["rail_excursion_mv"] == pytest.approx(240, abs=5)
+    assert figures["lead1_min_ns"] == pytest.approx(2.5, abs=0.1)
+    assert figures["lead2_min_ns"] == pytest.approx(3.5, abs=0.1)
+    assert figures["lead_min_ns"] == pytest.approx(2.5, abs=0.1)
+    assert figures["gap_ns"] == pytest.approx(3.0, abs=0.1)
+    assert figures["x2_kept_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_clock_phases_fails_on_a_net_that_was_not_saved(tmp_path):
+    inner = sorted(name for name in post.cell_nets("clock_generator", "XCK") if name.startswith("xdut.xck."))
+    write_clock_phases(tmp_path, dropped=inner[0])
+    code, figures = run_post(tmp_path, "clock_phases")
     assert code != 0 and not figures
