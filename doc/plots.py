@@ -42,10 +42,12 @@ def tone_spectrum(bits_path, table_path):
     the measurement, which must match the table's row to its rounding."""
     bits = spectrum.read_bits(bits_path, RECORD)
     volts = spectrum.bits_to_volts(bits[-RECORD:])
-    tone_hz = spectrum.coherent_frequency(model_bench.TONE_HZ, spectrum.FS, RECORD)
-    result = spectrum.analyse(volts, spectrum.FS, spectrum.BAND, tone_hz=tone_hz)
-    frequencies, power = spectrum.power_spectrum(volts, spectrum.FS)
-    peak_power = spectrum.FULL_SCALE ** 2 / 2 * spectrum.lobe_fraction(0.0, RECORD)
+    tone_hz = spectrum.coherent_frequency(model_bench.TONE_HZ, spectrum.FS, spectrum.SAMPLES)
+    result = spectrum.analyse(volts, spectrum.FS, spectrum.BAND, tone_hz=tone_hz, segments=spectrum.SEGMENTS)
+    parts = volts.reshape(spectrum.SEGMENTS, spectrum.SAMPLES)
+    frequencies = spectrum.power_spectrum(parts[0], spectrum.FS)[0]
+    power = np.mean([spectrum.power_spectrum(part, spectrum.FS)[1] for part in parts], axis=0)
+    peak_power = spectrum.FULL_SCALE ** 2 / 2 * spectrum.lobe_fraction(0.0, spectrum.SAMPLES)
     level = 10 * np.log10(np.maximum(power, 1e-30) / peak_power)
 
     rows = [row for row in record.read_table(table_path, record.AMPLITUDE_COLUMNS) if row["level_dbfs"] == TONE_DBFS]
@@ -68,9 +70,10 @@ def plot_spectrum(frequencies, level, result, path):
     axes.set_ylabel("Level (dBFS)")
     axes.set_title(f"Model output spectrum at tt, {TONE_DBFS} dBFS tone at {result.signal_hz:.0f} Hz")
     axes.grid(True, which="major", linewidth=0.4, alpha=0.5)
-    bin_hz = spectrum.FS / RECORD
+    bin_hz = spectrum.FS / spectrum.SAMPLES
     summary = (f"SNDR {result.sndr_db:.1f} dB\nSFDR {result.sfdr_db:.1f} dB\nin the 8 kHz band\n"
-               f"{RECORD:,} points, {bin_hz:.2f} Hz bins\n7-term Blackman-Harris")
+               f"{spectrum.SEGMENTS} averages of {spectrum.SAMPLES:,} points, {bin_hz:.2f} Hz bins\n"
+               f"7-term Blackman-Harris")
     axes.text(0.03, 0.04, summary, transform=axes.transAxes, fontsize=8, va="bottom",
               bbox={"boxstyle": "round", "facecolor": "white", "edgecolor": "0.6"})
     figure.tight_layout()

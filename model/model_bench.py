@@ -12,10 +12,10 @@ from characterise import ROOT, CharacterisationError, post, reading
 
 TONE_DBFS = -6.0
 TONE_HZ = 1e3
-# Four times the 65,536 samples at which the noise floor is first clean. SFDR is about spurs, and at
-# 65,536 samples the largest in-band bin is a peak of the shaped noise near the band edge; each
-# doubling lowers those bins by 3 dB.
-RECORD = 4 * spectrum.SAMPLES
+# Sixteen periodograms of 65,536 samples, averaged. A single periodogram's largest in-band bin is a
+# peak of the shaped noise near the band edge, at a place that changes from record to record;
+# averaging brings those peaks down to the floor, so that a spur must stand above it to be seen.
+RECORD = spectrum.SEGMENTS * spectrum.SAMPLES
 SETTLING_CYCLES = 1024    # dropped ahead of the record
 CYCLES = 128
 SEED = 1
@@ -70,11 +70,12 @@ def prepared(folder, noise, comparator=True):
 
 
 def tone(binary, params, folder, level_dbfs, name):
-    frequency = spectrum.coherent_frequency(TONE_HZ, spectrum.FS, RECORD)
+    frequency = spectrum.coherent_frequency(TONE_HZ, spectrum.FS, spectrum.SAMPLES)
     amplitude = spectrum.FULL_SCALE * 10 ** (level_dbfs / 20)
     bits, peaks = run_model(binary, params, folder, name, RECORD + SETTLING_CYCLES, amplitude=amplitude,
                             frequency=frequency)
-    result = spectrum.analyse(spectrum.bits_to_volts(bits[-RECORD:]), spectrum.FS, spectrum.BAND, tone_hz=frequency)
+    result = spectrum.analyse(spectrum.bits_to_volts(bits[-RECORD:]), spectrum.FS, spectrum.BAND, tone_hz=frequency,
+                              segments=spectrum.SEGMENTS)
     return result, peaks
 
 
@@ -84,7 +85,8 @@ def sndr(folder):
     params, figures, binary = prepared(folder, noise=True)
     result, peaks = tone(binary, params, folder, TONE_DBFS, "tone")
     return {"sndr_db": result.sndr_db, "sfdr_db": result.sfdr_db, "signal_dbfs": result.signal_dbfs,
-            "noise_uv": result.noise_uv, **peaks, **figures}
+            "noise_uv": result.noise_uv, "spur_hz": result.spur_hz, "spur_over_floor_db": result.spur_over_floor_db,
+            "spur_found": int(result.spur_found), **peaks, **figures}
 
 
 def match(folder):

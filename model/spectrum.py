@@ -10,7 +10,8 @@ import numpy as np
 
 FS = 2.048e6
 BAND = 8e3
-SAMPLES = 65536
+SAMPLES = 65536   # one periodogram
+SEGMENTS = 16     # periodograms averaged for SFDR
 VREF = 1.0        # differential reference, V
 FULL_SCALE = 1.0  # amplitude of a 0 dBFS sine, V
 
@@ -20,6 +21,10 @@ WINDOW_TERMS = (0.27105140069342, 0.43329793923448, 0.21812299954311, 0.06592544
 LOBE_BINS = 7     # half-width of a tone's main lobe
 DC_BINS = 8       # bins 0 to 7 hold the main lobe of DC
 FILL_BINS = 16    # counted bins that stand in for an excluded stretch of the band
+TONE_MARGIN_DB = 10.0  # the tone's lobe over the noise that the same bins would hold
+TONE_FLOOR_DBFS = -200.0  # far above the FFT's own rounding, near -300 dBFS on a stream of one level
+FLOOR_BINS = 16   # counted bins on each side, beyond a lobe, whose median is a bin's local floor
+FALSE_SPUR_Z = 4.26  # a noise bin passes the spur threshold with a chance of 1e-5
 
 
 class SpectrumError(Exception):
@@ -35,6 +40,8 @@ class Measurement:
     signal_hz: float
     spur_hz: float
     spur_dbfs: float
+    spur_over_floor_db: float  # the largest component against the median of the bins around it
+    spur_found: bool           # it stands above the floor by more than noise would
 
 
 # BIT STREAM
@@ -118,15 +125,34 @@ def fill(power, counted, gaps):
     return total
 
 
-def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE):
-    """SNDR, SFDR, tone level and in-band noise of a record of volts. The noise of the bins left out for
-    DC and the tone is filled in from the bins beside them, so that noise_uv covers 0 to band."""
+def spur_threshold(segments):
+    """Ratio to its mean that an average of this many periodogram bins of noise exceeds with a chance of
+    1e-5: the chi-square quantile of 2 x segments degrees of freedom (Wilson and Hilferty)."""
+    dof = 2 * segments
+    return (1 - 2 / (9 * dof) + FALSE_SPUR_Z * math.sqrt(2 / (9 * dof))) ** 3
+
+
+def local_floor(power, counted, bin_index):
+    """Median of the counted bins near a bin, beyond its own lobe."""
+    distance = np.abs(np.flatnonzero(counted) - bin_index)
+    near = np.flatnonzero(counted)[(distance > LOBE_BINS) & (distance <= LOBE_BINS + FLOOR_BINS)]
+    if not near.size:
+        raise SpectrumError("no counted bins near the largest spur")
+    return float(np.median(power[near]))
+
+
+def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE, segments=1):
+    """SNDR, SFDR, tone level and in-band noise of a record of volts, from the average of the periodograms
+    of its equal segments, side by side. The noise of the bins left out for DC and the tone is filled in
+    from the bins beside them, so that noise_uv covers 0 to band. SFDR is the tone over the largest
+    in-band component as a tone would show it, whether a spur or the averaged noise floor, and the
+    measurement says whether that component stands above the floor around it."""
     samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < 1024:
-        raise SpectrumError("at least 1024 samples are needed")
+    if samples.ndim != 1 or segments < 1 or len(samples) % segments or len(samples) // segments < 1024:
+        raise SpectrumError("the record must split into equal segments of at least 1024 samples")
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("samples hold a value that is not finite")
-    count = len(samples)
+    count = len(samples) // segments
     step = fs / count
     edge = int(math.floor(band / step + 1e-9))
     if band <= 0 or edge + LOBE_BINS >= count // 2:
@@ -134,7 +160,7 @@ def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE):
     if edge - DC_BINS - 2 * LOBE_BINS - 1 < FILL_BINS:
         raise SpectrumError(f"band of {band} Hz holds too few bins for {count} samples")
 
-    _, power = power_spectrum(samples, fs)
+    power = np.mean([power_spectrum(part, fs)[1] for part in samples.reshape(segments, count)], axis=0)
     in_band = np.zeros(len(power), dtype=bool)
     in_band[1:edge + 1] = True
     above_dc = in_band.copy()
@@ -161,6 +187,10 @@ def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE):
     noise = float(np.sum(power[counted])) + fill(power, counted, gaps)
     if noise <= 0:
         raise SpectrumError("no noise in the band")
+    if signal < 10 ** (TONE_MARGIN_DB / 10) * np.mean(power[counted]) * np.count_nonzero(lobe):
+        raise SpectrumError(f"no tone stands {TONE_MARGIN_DB:g} dB above the noise in the band")
+    if signal < full_scale ** 2 / 2 * 10 ** (TONE_FLOOR_DBFS / 10):
+        raise SpectrumError(f"the tone is below {TONE_FLOOR_DBFS:g} dBFS: the band holds no signal")
 
     # LARGEST SPUR
     spur = int(np.flatnonzero(counted)[np.argmax(power[counted])])
@@ -168,6 +198,7 @@ def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE):
     spur_power = power[spur] / lobe_fraction(offset, count)
     if spur_power <= 0:
         raise SpectrumError("no spur in the band")
+    over_floor = power[spur] / local_floor(power, counted, spur)
 
     full_power = full_scale ** 2 / 2
     return Measurement(
@@ -178,6 +209,8 @@ def analyse(samples, fs=FS, band=BAND, tone_hz=None, full_scale=FULL_SCALE):
         signal_hz=(tone + peak_offset(power, tone)) * step,
         spur_hz=(spur + offset) * step,
         spur_dbfs=10 * math.log10(spur_power / full_power),
+        spur_over_floor_db=10 * math.log10(over_floor),
+        spur_found=bool(over_floor > spur_threshold(segments)),
     )
 
 
@@ -190,18 +223,19 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=BAND, help="band edge, Hz")
     parser.add_argument("--tone", type=float, help="tone frequency, Hz (default: largest in-band bin)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="record length, the last bits of the file")
+    parser.add_argument("--segments", type=int, default=1, help="equal segments whose periodograms are averaged")
     parser.add_argument("--vref", type=float, default=VREF, help="differential reference, V")
     args = parser.parse_args(argv)
 
     try:
         bits = read_bits(args.bits, args.samples)
-        result = analyse(bits_to_volts(bits[-args.samples:], args.vref), args.fs, args.band, args.tone)
+        result = analyse(bits_to_volts(bits[-args.samples:], args.vref), args.fs, args.band, args.tone, segments=args.segments)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
     for name, value in asdict(result).items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {float(value):.6g}")
     return 0
 
 

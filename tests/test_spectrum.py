@@ -191,6 +191,77 @@ def test_command_line_fails_on_a_bad_stream(tmp_path, text):
     assert "sndr_db" not in run.stdout
 
 
+# NO TONE
+
+@pytest.mark.parametrize("stream", ["ones", "zeros", "alternating"])
+@pytest.mark.parametrize("tone_hz", [None, 1000.0])
+def test_a_stream_with_no_tone_fails(stream, tone_hz):
+    bits = {"ones": np.ones(N, dtype=bool), "zeros": np.zeros(N, dtype=bool),
+            "alternating": np.arange(N) % 2 == 0}[stream]
+    with pytest.raises(SpectrumError):
+        spectrum.analyse(spectrum.bits_to_volts(bits), FS, BAND, tone_hz)
+
+
+def test_noise_alone_has_no_tone_and_a_small_tone_in_it_is_found():
+    with pytest.raises(SpectrumError):
+        spectrum.analyse(noise(1e-3, 5), FS, BAND)
+    small = spectrum.analyse(noise(1e-3, 5) + sine(band_rms(1e-3, BAND) * math.sqrt(2), 1000.0), FS, BAND)
+    assert small.sndr_db == pytest.approx(0.0, abs=1.0)
+
+
+# AVERAGED PERIODOGRAMS
+
+LONG = spectrum.SEGMENTS * N
+LONG_TIME = np.arange(LONG) / FS
+TONE = spectrum.coherent_frequency(1000.0, FS, N)
+
+
+def shaped_noise(rms, seed):
+    """White noise through (1 - z^-1)^2, the noise shaping of a second-order loop."""
+    white = rms * np.random.default_rng(seed).standard_normal(LONG + 2)
+    return white[2:] - 2 * white[1:-1] + white[:-2]
+
+
+def long_sine(amplitude, frequency, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * frequency * LONG_TIME + phase)
+
+
+@pytest.mark.parametrize("level, frequency", [(-100, 2000.0), (-97, 3093.75), (-103, 4010.0)])
+def test_a_spur_in_shaped_noise_is_found_within_1_db(level, frequency):
+    samples = long_sine(0.5, TONE) + long_sine(dbc(level), frequency, 1.3) + shaped_noise(2e-6, 11)
+    result = spectrum.analyse(samples, FS, BAND, TONE, segments=spectrum.SEGMENTS)
+    assert result.sfdr_db == pytest.approx(-level, abs=1.0)
+    assert result.spur_hz == pytest.approx(frequency, abs=1.0)
+    assert result.spur_found
+
+
+@pytest.mark.parametrize("seed", [12, 13, 14])
+def test_shaped_noise_alone_gives_no_spur_above_the_averaged_floor(seed):
+    result = spectrum.analyse(long_sine(0.5, TONE) + shaped_noise(20e-6, seed), FS, BAND, TONE, segments=spectrum.SEGMENTS)
+    assert not result.spur_found
+    assert result.spur_over_floor_db < 10 * math.log10(spectrum.spur_threshold(spectrum.SEGMENTS))
+    assert result.spur_hz > 6000
+
+
+def test_averaging_lowers_the_largest_noise_bin_but_not_the_noise():
+    samples = long_sine(0.5, TONE) + shaped_noise(20e-6, 15)
+    single = spectrum.analyse(samples[-N:], FS, BAND, TONE)
+    averaged = spectrum.analyse(samples, FS, BAND, TONE, segments=spectrum.SEGMENTS)
+    assert averaged.sfdr_db > single.sfdr_db + 2
+    assert averaged.noise_uv == pytest.approx(single.noise_uv, rel=0.2)
+
+
+def test_spur_threshold_of_one_and_many_periodograms():
+    assert spectrum.spur_threshold(1) == pytest.approx(-math.log(1e-5), rel=0.1)
+    assert 2.0 < spectrum.spur_threshold(spectrum.SEGMENTS) < 3.0
+
+
+@pytest.mark.parametrize("segments", [0, 3, 1024])
+def test_a_record_that_does_not_split_into_segments_fails(segments):
+    with pytest.raises(SpectrumError):
+        spectrum.analyse(sine(0.5, 1010.0), FS, BAND, segments=segments)
+
+
 # COHERENT TONES
 
 @pytest.mark.parametrize("requested", [1000.0, 990.0, 2000.0, 10.0])
