@@ -1,26 +1,39 @@
 CONFIG := signoff/modulator.toml
 DRAWN := signoff/integrator1.toml
 PYTHON := python3
-GDS := build/gds/ota1.gds build/gds/integrator1_network.gds build/gds/integrator1.gds
+# Every drawn leaf, each from its own script but OTA1 and the network, which layout/integrator1.py draws
+# with their parent.
+LEAVES := ota1 integrator1_network bias clock_generator dac_driver
+SCRIPTS := integrator1 bias clock_generator dac_driver
+GDS := $(LEAVES:%=build/gds/%.gds) build/gds/integrator1.gds
 
 .PHONY: sim test unit layout extracted rules plot signoff pending crossings offset_sweep reset_sweep model_runs datasheet_plots datasheet_table
 
-sim:
+# Every goal but these draws, extracts or simulates with the kit, so make stops at once without it.
+WITHOUT_KIT := unit pending datasheet_plots datasheet_table
+ifneq ($(filter-out $(WITHOUT_KIT),$(or $(MAKECMDGOALS),sim)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error PDK_ROOT ($(or $(PDK_ROOT),unset)) holds no ihp-sg13g2 kit)
+endif
+endif
+
+sim: extracted
 	signoff sim $(CONFIG) modulator_dc --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 layout:
-	$(PYTHON) layout/integrator1.py
+	for script in $(SCRIPTS); do $(PYTHON) layout/$$script.py || exit 1; done
 
-# The leaves of integrator 1 as Magic extracts them, with the fingers of each schematic device joined
-# into one device: sign-off simulates these netlists in the modulator's benches.
+# The drawn leaves as Magic extracts them, with the fingers of each schematic device joined into one
+# device: sign-off simulates these netlists in the modulator's benches.
 extracted: layout
-	signoff extract layout/leaves.toml ota1 integrator1_network
-	$(PYTHON) layout/merge_fingers.py ota1 build/extracted/ota1.spice build/merged/ota1.spice cells/ota1.spice
-	$(PYTHON) layout/merge_fingers.py integrator1_network build/extracted/integrator1_network.spice \
-		build/merged/integrator1_network.spice cells/integrator1_network.spice
+	signoff extract layout/leaves.toml $(LEAVES)
+	for leaf in $(LEAVES); do \
+		$(PYTHON) layout/merge_fingers.py $$leaf build/extracted/$$leaf.spice build/merged/$$leaf.spice cells/$$leaf.spice \
+			|| exit 1; \
+	done
 
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
@@ -32,9 +45,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The two configurations run side by side, each into its own log, which is printed whole once both end.
 signoff: pending extracted
-	signoff run $(DRAWN)
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run $(DRAWN) > build/signoff_drawn.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG) > build/signoff_modulator.log 2>&1; modulator=$$?; \
+	wait $$drawn; drawn=$$?; \
+	cat build/signoff_drawn.log build/signoff_modulator.log; \
+	test $$drawn -eq 0 -a $$modulator -eq 0
 
 test: unit rules signoff
 
