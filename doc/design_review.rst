@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 They worked concrete cases through it by hand and reported the faults below, each with its failing
 case. A second reading of the plan added R10, and a review of the first circuit, made on its
-schematic before integrator 1 was drawn, added R11 to R13. The last column names the bench, row or run of this
-project that covers each case.
+schematic before integrator 1 was drawn, added R11 to R13. A review of the drawn integrator, the model
+and the counter added R14 to R22, and a review of the plan to draw the rest of the modulator added
+R23 to R27. The last column names the bench, row or run of this project that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +134,124 @@ project that covers each case.
      - Project rows ``near_zero_count`` (transistors against the ideal loop) and
        ``model_match_near_zero`` (model against transistors): ``model_match`` at 0.495 V at the
        typical corner.
+   * - R14
+     - ``integrator1_settle`` changed U inside the phase 2 that it measured, and the input edge coupled
+       through the open switches, so the printed 112 to 116 ns measured the bench's own edge, not the
+       integrator (about 87 ns at ss_hot).
+     - serious
+     - U and D change early in the phase 1 that samples them. The measurement fails when a source moves
+       inside a measured phase 2, and it takes each step from X1 held before the phase, because the
+       bottom plates may switch before the early phase closes the summing node.
+     - ``integrator1_settle`` at every corner in both configurations; unit tests with an input edge
+       inside the window and with a step that begins before the early phase.
+   * - R15
+     - At ff_cold, 3.6 V, the DAC driver's NAND outputs floated through phase 2 and were lifted to
+       3.84 V, the reset synchronizer's pass nodes reached 3.97 V, and set1 went to -0.31 V.
+     - moderate
+     - Static gates throughout: the DAC driver's two NAND2s with their stack nodes held, the set gates
+       and the TEST gating as NOR2s with their stack nodes held, and the reset synchronizer as two
+       transmission-gate flip-flops and a latch. RSTL now rises at a P1 rise and falls just after a
+       P2 fall, so D never changes inside phase 2.
+     - ``clock_phases`` (the whole modulator, RST and TEST toggled after the ramp) prints the largest
+       excursion of any net of the two cells beyond AVDD or below VSS that lasts over 1 ns, held by the
+       project row ``rail_excursion`` (at most 100 mV) at every corner. The measurement fails on a net
+       of either cell that the deck does not save, and on a gate inside a cell with an inner net.
+   * - R16
+     - The drawn integrator's P and N summing nodes and outputs carried unequal wiring (Ci rows P N N
+       P, a 45 um joiner against 15 um, the VIN feed across the input pair).
+     - minor
+     - Ci rows P N P N, point symmetric about the array centre with P and N exchanged, so each side
+       has one row beside a mixed row and joiners of one length; the inner rows feed the switches over
+       wires of one length; the input trunks stand beside the pair and both feeds are of one length.
+       ``layout/integrator1.py`` prints the metal area of the P and N net of each pair.
+     - Project row ``ota1_offset_nominal``: OTA1's offset with no mismatch after extraction, at most
+       50 uV in magnitude at every corner.
+   * - R17
+     - OTA1's top sources were two devices 25.8 um apart, so a gradient entered the offset through a
+       gm ratio of about 0.13.
+     - minor
+     - The top sources are four 6 um fingers each in two common-centroid rows (DBAABD over DABBAD)
+       with end dummies, like the sinks.
+     - The placement in ``layout/integrator1.py``; ``ota1_offset_nominal`` and ``ota1_offset`` after
+       extraction.
+   * - R18
+     - SFDR took the largest in-band bin of one periodogram, a component at 7.3 to 7.9 kHz that was
+       neither a harmonic nor a steady tone.
+     - moderate
+     - Averaged periodograms at tt, with the model's noise at several seeds, without it, and of the
+       ideal loop, showed the 7.3 to 8.0 kHz peaks moving from segment to segment: shaped noise. The
+       loop's own odd harmonics (the seventh, at 7.22 kHz for a 1031.25 Hz tone, -98.5 to -102.5 dBc,
+       the ideal loop included) lie 3.5 to 7.5 dB below the stretch row, so no dither is added. SFDR is read on the
+       average of 16 periodograms of 65,536 samples as the tone over the largest in-band component,
+       spur or floor.
+     - ``model_sndr`` at every corner (``sfdr_db``, ``spur_hz``, ``spur_over_floor_db``); unit tests of
+       a -97 to -103 dBc spur in shaped noise found within 1 dB and of shaped noise alone with no spur
+       above the averaged floor. The design failure notes record the runs.
+   * - R19
+     - ``make sim`` failed in a fresh clone, and an unset or empty PDK_ROOT gave a traceback or an error
+       about Magic.
+     - moderate
+     - ``sim`` depends on the extraction, which depends on the layout, and every goal that needs the
+       kit stops first with one line naming PDK_ROOT. The README gives the set-up and the two main
+       commands with what they print and how long they take.
+     - ``tests/test_make.py``: a dry run of ``make sim`` draws and extracts first; an unset, empty or
+       kit-less PDK_ROOT stops each goal with one line.
+   * - R20
+     - Documents gave figures that their named source did not give: the quantization noise, the
+       counter's cells and area, the wiring capacitance, the CI minutes, the crossings command, the
+       datasheet's power row.
+     - minor
+     - Each figure regenerated from the run it names, or its source named.
+     - Reading of the README, the datasheet and the sweeps notes.
+   * - R21
+     - The spectrum measurement accepted a stream with no signal (all ones, all zeros, 1010).
+     - minor
+     - A stream whose tone does not stand 10 dB above the noise of its bins, or lies below -200 dBFS,
+       fails.
+     - Unit tests for each of the three streams, with and without a given tone frequency.
+   * - R22
+     - Early phases led their main phases by 1.99 ns (P1) and 2.12 ns (P2) at ff_cold against the plan's
+       2 to 4 ns, and no row printed it. X2 was pulled about 28 % toward zero at each P1 rise.
+     - minor
+     - The lead RC and a slow stage on each early path hold the leads at 2 to 4 ns at every corner.
+       The pull on X2 is integrator 2's SC CMFB: its capacitors, charged to VCM in phase 2, meet the
+       outputs at the same P1 edge that strobes the comparator. The comparator's outputs separate
+       before most of the pull, so it sees almost all of X2, and no change is needed.
+     - ``clock_phases`` prints ``lead_min_ns`` and ``lead_max_ns``, held by the project rows
+       ``early_lead`` (at least 2 ns) and ``early_lead_longest`` (at most 4 ns), and ``x2_kept_pct``,
+       the share of X2 left when the comparator's outputs separate, at every corner.
+   * - R23
+     - CI time: per-finger extraction of every drawn block would make the 128-cycle runs 41 % slower
+       and CI 33 to 38 minutes.
+     - serious
+     - Every drawn block is simulated from its extraction with the fingers of each device joined
+       (``make extracted``); the configurations may run side by side.
+     - The README records the clean-clone CI time and the core-minutes of the 128-cycle run at tt and
+       ss_cold before and after each block is drawn.
+   * - R24
+     - The 19 wire loads of ``cells/modulator.spice`` are ideal elements that LVS refuses, so the top
+       cannot pass LVS while they stay.
+     - serious
+     - They stay until the top is drawn and go in the same change; the block benches' own estimates are
+       then compared with the macro's extraction.
+     - To be covered by LVS of the drawn top (pending list).
+   * - R25
+     - A 2 % bound on the P and N wiring totals fails the integrator as drawn and measures the wrong
+       thing.
+     - serious (as first planned)
+     - The totals are printed for reading; the row holds what they could do, OTA1's offset.
+     - ``ota1_offset_nominal`` at every corner.
+   * - R26
+     - A chopped mode that subtracts the inverted window cancels the signal and keeps the offset.
+     - moderate
+     - The counter adds the inverted window; the mode covers the modulator's own offset and flicker
+       noise.
+     - To be covered when the chopped mode is built (pending list).
+   * - R27
+     - KLayout merges cells of one name when separate GDS files are read together, and every block's
+       PCell variants are named alike.
+     - moderate
+     - Every block's script draws through a function that takes the layout to draw into
+       (``draw_bias``, ``draw_clock_generator``, ``draw_dac_driver``, ``draw_ota1``, ``draw_network``),
+       so the top can build every block into one layout.
+     - To be covered by the top's test that no two cells of one name differ (pending list).

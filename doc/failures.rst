@@ -293,34 +293,130 @@ we made three attempts with longer records, all at the four corners:
 
 The ideal loop over 262,144 samples gives 100.2 dB, with its largest bin again a noise peak (7.3 kHz).
 The model's circuit noise (kT/C and OTA1) raises the in-band floor by about 2 dB over quantization
-alone, and at tt a noise peak stays above -101 dBFS. ``model_sndr`` keeps the 262,144-sample record,
-and the row stays printed as unmet in the pending list with its best figure.
+alone, and at tt a noise peak stays above -101 dBFS.
 
-Run time of the model
----------------------
-The first model took 263 s for 262,144 cycles at tt in Icarus, almost all of it in a linear search
-of the OTA tables (about 100 points, six iterations of the charge equation, both integrators). A
-bisection and three iterations gave the same bits over 16,384 cycles in 2.6 s instead of 14.5 s.
+Those attempts changed only the record, so we then looked at what the component is. We ran the model
+at tt for 16 segments of 65,536 samples (a 1031.25 Hz tone, 33 cycles a segment) with two sets of
+block parameters from tt runs, with the model's noise at two or three seeds and with it off, and the
+model without a parameter file (the ideal loop, no noise). We averaged the segments' periodograms and
+also took one periodogram of the whole 1,048,576 samples (1.95 Hz bins).
 
-Input delay of the counter's bit input
---------------------------------------
-The first constraints gave every input of the screening counter a fifth of the period of input
-delay, and the flow reported 387.9 ns of setup slack. The counter is clocked by CLK inverted, and
-DOUT changes 10 to 30 ns after CLK rises, so the bit arrives up to 274 ns after the counter's edge,
-not 98. bit_in now has 0.6 of the period (293 ns), and the setup slack at the slow corner is 192.6 ns.
+* The peaks between 7.3 and 8.0 kHz are noise. The largest bin there moved from segment to segment,
+  and the averaged spectrum lay on the rising floor of the shaped noise. That is the peak the earlier
+  records found with the 1007.8 Hz tone.
+* The loop also makes tones of its own. In every run, the ideal loop included, the long periodogram
+  shows the odd harmonics of the tone, the seventh (7218.75 Hz) the largest at -98.5 to -102.5 dBc
+  over a floor near -105 dBc in its lobe, and the third near -105 dBc. They come from the single-bit
+  quantizer, not from the circuit, because the ideal loop gives the same levels. In the average of 16
+  periodograms the seventh harmonic sits in the band-edge floor: it stood 4.3 dB over its local median
+  in the tt run of sign-off (seed 1), and under the floor for the other seeds.
 
-Smaller faults of the model's first cut
----------------------------------------
-- The unit-capacitor deck read 0 fF: ``wrdata`` writes a vector of an AC plot as a real and an
-  imaginary column under one name, and the reader kept the second. The deck now writes the real part,
-  and the reader refuses a repeated name.
-- ``model_match`` stopped with "unknown subckt" for integrator 2: a command bench gets in its netlist
-  only the cells listed in its ``cell``, and the first list lacked integrator 2 and the clock
-  generator. It now lists every leaf of the modulator.
-- Icarus does not take unpacked arrays as function arguments. The OTA tables are read by one function
-  that picks its table by number.
-- The unit tests found three faults, all mended: the step measurement took the last sample as the
-  final value without checking that the output had settled; a directory given as the parameter file
-  made the model read forever; a value with a unit or a comma ("0.3V", "1,0") was read in part. The
-  step measurement now refuses a table still moving in its last 50 ns, and the model reads its file
-  line by line and stops on any token that is not exactly a number.
+The tones of the loop lie 3.5 to 7.5 dB below the 95 dB of the stretch row, so the circuit needs no
+dither for them, which would cost in-band noise. ``model_sndr`` now reads SNDR and SFDR on the average of 16
+periodograms of 65,536 samples, and SFDR is the tone over the largest in-band component as a tone
+would show it, spur or floor, so that the noise peaks of one record no longer set it. It also prints
+that component's frequency, its height over the bins around it and whether it stands above what the
+average of noise would give. At tt the reading was 95.8 to 96.1 dB over three seeds of the second
+parameter set (96.0 and 96.7 dB for the first), set by the band-edge floor or by the seventh harmonic.
+
+Settling figure set by the bench's own edge
+-------------------------------------------
+``integrator1_settle`` changed U at 7.75 periods, inside the phase 2 that it measured, and the input
+edge coupled through the open input switches. At ss_hot the error jumped to -0.27 % at 111 ns and came
+back into the 0.1 % band at 112.5 ns, which was the figure printed, while the integrator itself had
+settled in about 87 ns. U and D now change early in the phase 1 that samples them, and the measurement
+fails if any source moves inside a measured phase 2. The schematic run now gives 82.2 ns at tt and
+83.1 ns at ss_hot.
+
+Nodes of the clock generator and DAC driver beyond the rails
+------------------------------------------------------------
+The new clock bench (``clock_phases``, the whole modulator for 19 cycles) found, at ff_cold, the reset
+synchronizer's NMOS pass nodes 350 mV above AVDD and 206 mV below VSS, P2DB and P2NDB 126 and 160 mV
+above AVDD, and P1T and P1I 235 and 92 mV below VSS while TEST disabled them. Each of those nodes was
+left floating in some phase and moved by the clock edges through gate overlap. It also found that the
+retimed reset forced D low at the CLK edge while P2 was still high, so P2D fell 0.1 ns after P2E
+instead of about 2 ns. The DAC driver is now two static NAND2s (see the next note) and the clock
+generator static throughout.
+
+Floating stack node of the DAC driver's NAND2
+---------------------------------------------
+The first plain NAND2 put D on the NMOS next to VSS. With D low, the node between the two series
+NMOS floated through phase 1, and the fall of D kicked it 350 mV below VSS at ff_cold until P2 rose
+about 240 ns later. A 1 um PMOS from that node to AVDD, gated like the lower NMOS, now holds it. P2D
+also lagged P2 by 0.56 ns at ss_hot, which added to the early-phase lead, so the output inverters
+were made 8/4 um with a low threshold and the P2 PMOS 12 um (0.42 ns).
+
+Drawing faults of the bias and the DAC driver
+---------------------------------------------
+- The ptap rings of both cells started on the edge of the ThickGateOx layer (TGO.a). The oxide now
+  extends past every ring.
+- The PMOS PCells' own pSD left 0.1 um notches between devices of different heights in the DAC driver
+  (pSD.b). One pSD rectangle now covers the PMOS row.
+- The DAC driver's mirrored NOT-D path took its strips in reversed order twice, because
+  ``device(mirror=True)`` already orders them from the mirrored edge. LVS found P2ND and P2NDB without
+  drains.
+- At 30 um the DAC driver's stack-node PMOS band of one path overlapped the inverter's output band,
+  which shorted two nets. The cell is now 32 um wide with the inverter placed on the axis.
+- With the bias extracted, the loop benches stopped on a ``.nodeset`` of the divider tap ``xb1.cm1``:
+  netgen had merged the series divider segments, and the taps came out of Magic under position names.
+  Each tap now carries its schematic name as a text on Metal1 with no pin shape, which Magic keeps as
+  the net's name without making it a port.
+- The bias divider units are drawn as four rppd segments each, and every joint adds the model's end
+  resistance, so each 230 um unit simulates about 0.36 % high. The divider ratio is kept because every
+  unit is split alike.
+
+A port and an inner net of one name
+-----------------------------------
+The clock generator called the rail of its P1T inverter ``test`` and its port ``TEST``. SPICE names are
+case-insensitive, so both were one net, and the inverter meant to make the rail drove the TEST input
+pin through the bench's 100 Ohm. It was found when the clock bench listed every net of the cell.
+
+Clock generator made static
+---------------------------
+The repair of the clock generator met these faults, each found by ``clock_phases`` or LVS:
+
+- RSTL rose at the CLK edge while P2 was still high, so D was forced low, and P2D fell, inside the tail
+  of phase 2. RSTL is now the OR of a latch of RSTI open while P1 is high and a flip-flop that takes
+  that latch at each P2 fall, so it rises at a P1 rise and falls just after a P2 fall. A latch open
+  while P2 is high, tried first, let RSTL fall in the second half of the cycle, where the reset sweep's
+  count would start one edge early.
+- P1I and P1T took their PMOS sources from TEST rails, and set1 and set2 were held only through a
+  resistor, so each floated in some phase. They are now static NOR2s.
+- The node between the two PMOS of a NOR2 floated 0.2 to 0.32 V above AVDD after TEST edges at
+  ff_cold. It is now a port of the gate, named for each instance so that the bench can save it, and an
+  NMOS on the static input holds it at VSS.
+- With the first inverter on ``lead1`` at a low threshold, the early-phase lead grew 1.7 times from
+  ff_cold to ss_hot, more than the 2 to 4 ns window allows. That inverter now has a high threshold
+  (4/40 um), and a slow stage on each early path, whose delay grows faster from ff_cold to ss_hot than
+  the lead RC does, offsets the spread. Its first version (1/8 um) kicked its output 0.25 V below VSS
+  through the gate area, and a 0.35 um width keeps that under 40 mV.
+- After extraction the leads fell below 2 ns at tt, because 11 fF of wiring slowed the weak stage.
+  Its load inverter was made larger and the stage shorter, and a 48 um gap resistor took back the
+  0.7 ns that the extraction added to the gap.
+- A top-plate via of a delay capacitor put its Metal4 pad on a Metal4 line, which shorted gap1 and gap2
+  to P2 in LVS, and an added NMOS pushed the last section into the rail. Both were moved, and the
+  cell is 86 um tall.
+
+Run time and time step with the static clock generator
+------------------------------------------------------
+The static clock generator holds 134 transistors where the first held 61. In a 19-cycle run of the
+modulator at tt (``rusage`` of ngspice on both schematics), the matrix load, which is the evaluation
+of the models, took 94 s against 60 s, with 18 % more iterations. The 128-cycle runs take about
+twice as long as before (recorded in the README).
+
+The 128-cycle run at ss_cold with the drawn bias, clock generator and DAC driver then stopped at 29.8
+us, at a P1 edge, with "timestep too small" at node ``vcm``. It stopped in the same way with the bias
+as a schematic, and ran through with the clock generator or the DAC driver as a schematic. Gear
+integration and a damped trapezoidal rule (``xmu=0.4``) stopped already in the power-up ramp, a larger
+gmin changed nothing, and a 1 TOhm shunt moved the stop to 33.2 us. A 10 uV voltage tolerance
+(``vntol=1e-5``) and a 5 ns largest step each ran through with the same ones and power (96 ones,
+0.8415 mW). The 128-cycle decks now use ``vntol=1e-5``, which lies far below the millivolts that any
+decision of those runs turns on.
+
+The kit's PCell library at the same time in two scripts
+-------------------------------------------------------
+A layout script started while another was importing the kit's PCell library stopped with
+FileNotFoundError on ``/tmp/via_stack_code_pre.py``: the library writes its preprocessed modules
+under fixed names into the temporary folder and deletes them after the import. ``layout/shapes.py``
+now points the temporary folder at a fresh one for that import, because the planted layout faults
+of the two sign-off configurations redraw the layout side by side.

@@ -15,7 +15,7 @@ TYPICAL = "tt"
 
 # SOURCES
 MODEL = "model, parameters from block runs at each corner"
-LEAVES = "transistors, OTA1 and integrator 1's network extracted"
+LEAVES = "transistors, OTA1, integrator 1's network, bias, clock generator and DAC driver extracted"
 LEAVES_IN_MODULATOR = LEAVES + ", other blocks schematic"
 SCHEMATIC = "transistors, schematic"
 WHOLE = "transistors, integrator 1 extracted whole"
@@ -28,6 +28,7 @@ SOURCES = {
     "integrator2_loop": SCHEMATIC,
     "integrator_start": LEAVES_IN_MODULATOR,
     "integrator1_settle": LEAVES_IN_MODULATOR,
+    "clock_phases": LEAVES_IN_MODULATOR,
     "modulator_dc": LEAVES_IN_MODULATOR,
     "modulator_transfer": LEAVES_IN_MODULATOR,
     "model_sndr": MODEL,
@@ -187,7 +188,7 @@ def line(configuration, row, values):
     source = source_of(configuration, row)
 
     # signoff calls a value "schematic" whenever its bench holds one schematic block, so the bench's
-    # own source stands: the leaves of integrator 1 are simulated from their extraction in every bench.
+    # own source stands: the drawn leaves are simulated from their extraction in every bench.
 
     if values:
         numbers = [value.number for value in values]

@@ -81,10 +81,14 @@ the fast transistors at the low supply:
 
 ``make crossings`` runs::
 
-    signoff sim benches/sweeps.toml ota1_dc integrator1_loop integrator2_loop integrator_start \
+    signoff sim benches/sweeps.toml -j 4 ota1_dc integrator1_loop integrator2_loop integrator_start \
         integrator1_settle comparator_decide modulator_dc \
-        --corner ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs \
-        --schematic --samples 0 -j 4 --out build/sweeps/crossings
+        --corner ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs --samples 0 --out build/sweeps/crossings
+
+These notes first gave that command with ``--schematic``, which the Makefile has never carried, and
+the run behind the tables below was not kept, so whether it simulated the extracted leaves cannot be
+read back from it. The tables stand for the design of commit 30cc649, before the bias, the clock
+generator and the DAC driver were redrawn and drawn; the next ``make crossings`` replaces them.
 
 Every row holds at every crossing (``build/sweeps/crossings/spec/table.md`` of that run). The worst
 figure of each row, and where it falls:

@@ -119,9 +119,9 @@ From the repository root:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the modulator for 128 cycles from reset at 0.5 V differential in, at the typical corner, and prints its ones count and power |
-| `make layout` | Draws integrator 1, its two leaves and their parent, into `build/gds/` |
-| `make extracted` | Extracts the two leaves (`signoff extract`) and joins the fingers of each device into `build/merged/`, the netlists that sign-off simulates |
-| `make rules` | Measures LU.b and the wide-metal spacing rules on the three GDS files |
+| `make layout` | Draws every drawn block into `build/gds/`: integrator 1 with its two leaves, the bias, the clock generator and the DAC driver |
+| `make extracted` | Extracts the drawn leaves (`signoff extract`) and joins the fingers of each device into `build/merged/`, the netlists that sign-off simulates |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on every GDS file |
 | `make plot` | Redraws `doc/integrator1_layout.png` |
 | `make test` | The CI command: unit tests, `make rules`, then `signoff run` of `signoff/integrator1.toml` and of `signoff/modulator.toml` |
 | `make crossings`, `make offset_sweep`, `make reset_sweep` | The runs outside CI that `doc/sweeps.rst` records |
@@ -155,7 +155,9 @@ failed is on the pending list.
 ## Design notes
 
 - The integrators leave reset at the first rising CLK edge after RST falls, and the SR latch holds D low
-  through the following phase 2, so the first counted decision sees X2 = 0.5 V. From reset the ideal
+  through the following phase 2, so the first counted decision sees X2 = 0.5 V. The retimed reset of
+  the comparator (RSTL) rises at a P1 rise and falls just after a P2 fall, so D never changes while P2
+  is high. From reset the ideal
   loop counts 96 ones in 128 cycles at 0.5 V, 26 at -0.6 V and 64 with TEST.
 - Cs1/Ci1 is 0.25 (4 and 16 units of 250 fF), and integrator 2 takes X1 through 2 units and the
   reference through 1 unit on Ci2 of 2 units, so X1 swings half as far as in the classic loop.
@@ -165,28 +167,39 @@ failed is on the pending list.
   benches ramp all sources up with AVDD from zero, because the clock generator's latches have no unique
   operating point, and release RST about five cycles after the ramp.
 
-## Drawn integrator 1
+## Drawn blocks
 
-`layout/integrator1.py` draws integrator 1 with klayout.db and the kit's PCells, by hand-placed
-coordinates and straight wires, as two leaves and the parent that places and wires them
-(`doc/integrator1_layout.png`, made by `make plot`):
+Each drawn block has its own short script in `layout/`, which draws it with klayout.db and the kit's
+PCells, by hand-placed coordinates and straight wires, through a function that takes the layout to
+draw into. The few helpers that every script uses (a PCell placed by name, a via stack, a tap ring, a
+label, the p and n wiring report) are in `layout/shapes.py`. New leaves put AVDD and VSS on 2 um
+Metal2 rails along their top and bottom edges and their signal pins on Metal3 at a side edge.
 
-- `ota1`, 62 x 100 um: the input pair as a common-centroid array of its four and four segments (ABBA
-  over BAAB) with a dummy at each row end, the folding sinks the same way, the cascodes and top sources
-  mirrored about the pair's axis, a ptap ring round the NMOS and ntap rings round the PMOS, and substrate
-  ties beside every N+ area.
-- `integrator1_network`, 215 x 130 um: Ci1, Cs1 and the CMFB capacitors as one common-centroid array of
-  250 fF cap_cmim units in a ring of dummy units, the summing nodes on the top plates, and the switches
-  in rows beside the array.
+- `ota1`, 62 x 117 um (`layout/integrator1.py`): the input pair as a common-centroid array of its four
+  and four segments (ABBA over BAAB) with a dummy at each row end, the folding sinks and the top sources
+  the same way, the cascodes mirrored about the pair's axis, the input trunks beside the pair so that
+  neither input feed crosses it, a ptap ring round the NMOS and ntap rings round the PMOS.
+- `integrator1_network`, 215 x 130 um: Ci1, Cs1 and the CMFB capacitors as one array of 250 fF cap_cmim
+  units in a ring of dummy units, point symmetric about its centre with P and N exchanged (Ci1 rows
+  P N P N), the summing nodes on the top plates, and the switches in rows beside the array.
 - `integrator1`, 281 x 130 um: the two leaves side by side.
+- `bias`, 54 x 95 um (`layout/bias.py`): the IREF and VBP mirrors interdigitated in one orientation with
+  a dummy at each end, the six VCMI divider units alike, each four rppd segments, and the decoupling
+  cap_cmim units over the resistors.
+- `clock_generator`, 214 x 86 um (`layout/clock_generator.py`): phase 1 and phase 2 drawn by one
+  function from one slot table side by side, each with its rppd and cap_cmim delay elements, beside the
+  TEST gating and the reset synchronizer.
+- `dac_driver`, 32 x 25 um (`layout/dac_driver.py`): the P2 AND NOT D path the mirror image of the
+  P2 AND D path about the cell's axis.
 
-The drawn sizes agree with the schematics within LVS's 1 %. The leaves carry no wire estimates: their
-benches simulate the extraction. `cells/integrator1.spice` keeps none for the nets between the leaves
-either, because the parent's wires add only 0.2 to 0.3 fF to each beyond the leaves' own extraction,
-and sign-off's LVS refuses the ideal elements that an estimate would need. The modulator's benches
+`python3 layout/integrator1.py` prints the drawn metal area of the p and n net of each differential
+pair for reading. The drawn sizes agree with the schematics within LVS's 1 %. The modulator's benches
 simulate Magic's extraction of each leaf with the fingers of each schematic device joined into one
-device (`layout/merge_fingers.py`), every wiring capacitance kept, which takes 30 % less time than one
-device a finger (see the design failure notes).
+device (`make extracted`, `layout/merge_fingers.py`), every wiring capacitance kept, which takes 30 %
+less time than one device a finger (see the design failure notes). The drawn leaves carry no wire
+estimates, while the estimates between blocks stay in `cells/modulator.spice` until the top is drawn.
+`cells/integrator1.spice` keeps none for the nets between its leaves, because the parent's wires add
+only 0.2 to 0.3 fF to each, and sign-off's LVS refuses the ideal elements that an estimate would need.
 
 The design review is in `doc/design_review.rst`, the design failures met so far, with their causes
 and fixes, in `doc/failures.rst`, and the runs outside CI in `doc/sweeps.rst`.
@@ -218,8 +231,10 @@ taken through pi/2 of the network's bandwidth and the flicker coefficient is fit
 The .noise run holds the network's switches too. In a run of OTA1's deck at tt with each device's
 contribution printed at 1 MHz, OTA1 gave 98 % of the output noise, the switches 1.8 % and the bias
 the rest, and no device gave a negative contribution.
-`model_sndr` then runs the model with a -6 dBFS tone near 1 kHz over 262,144 samples and measures
-it with `model/spectrum.py` (7-term Blackman-Harris window). `model_match` runs the same 128-cycle
+`model_sndr` then runs the model with a -6 dBFS tone at 1031.25 Hz over 16 records of 65,536 samples
+and measures the average of their periodograms with `model/spectrum.py` (7-term Blackman-Harris
+window). SFDR is the tone over the largest in-band component as a tone would show it, spur or noise
+floor, and the bench prints that component's frequency and its height over the bins around it. `model_match` runs the same 128-cycle
 transistor deck as `modulator_transfer` and the model, noiseless as the transistors are in a
 transient, on the same DC input.
 
