@@ -15,7 +15,10 @@ RVREFN vrefn_source vrefn 100
 IIREF avdd iref PWL(0 0 {ramp} 10u) $ the 10 uA into IREF of the port table, ramped with AVDD
 
 * CLOCK
-* 2.048 MHz with 2 ns edges through 100 Ohm, scaled to AVDD; phase 1 follows the high half.
-VCLKU clk_unit 0 PULSE(0 1 0 2n 2n {period/2-2n} {period})
+* 2.048 MHz with 2 ns edges through 100 Ohm, scaled to AVDD; phase 1 follows the high half. The clock
+* starts two periods in (0.98 us, where the 1 us ramp is 98 % up), on the same grid of edges: clocked
+* from zero, 4 of 50 mismatch samples of ota1_dc stopped ("timestep too small") near 1.07 V of AVDD,
+* while the synchronizer's latches were still resolving.
+VCLKU clk_unit 0 PULSE(0 1 {2*period} 2n 2n {period/2-2n} {period})
 BCLK clk_source 0 V=v(clk_unit)*v(avdd)
 RCLK clk_source clk 100

@@ -420,3 +420,30 @@ FileNotFoundError on ``/tmp/via_stack_code_pre.py``: the library writes its prep
 under fixed names into the temporary folder and deletes them after the import. ``layout/shapes.py``
 now points the temporary folder at a fresh one for that import, because the planted layout faults
 of the two sign-off configurations redraw the layout side by side.
+
+Mismatch samples of the gain bench in the power-up ramp
+-------------------------------------------------------
+In the first clean-clone run with the drawn clock generator, 4 of the 50 mismatch samples of
+``ota1_dc`` (7, 12, 28 and 40) stopped with "timestep too small" at node ``vcm`` 0.31 to 0.33 us into
+the power-up ramp, at about 1.07 V of AVDD, with the clock running from zero. A run of sample 7 to
+that time with every node saved showed the synchronizer's latches still resolving there
+(``reset_late`` held at 0.51 V). A 10 uV voltage tolerance did not help. The damped trapezoidal rule
+(``xmu=0.4``) ran those four through, but sample 14 then stopped in the same way. Gear integration
+ran samples 7 and 14 through, at about a quarter more time. With the clock held low until two periods
+in (0.98 us, the ramp 98 % up) and on the same grid of edges after, all five ran through with the
+plain trapezoidal rule, with the same offsets as Gear to 0.1 uV. Every bench now starts its clock
+there (``benches/supplies.spice``).
+
+Operating point of the model's OTA decks with the drawn bias
+-------------------------------------------------------------
+In the same run, ``model_sndr`` and ``model_match`` stopped at ss_cold: the DC sweep of OTA1's deck
+began on a point with VBN at -0.82 V and both outputs at the rail (gain 7e-6). The starting guess
+that the deck shared with the loop benches held the bias's named nodes, but Newton, gmin and source
+stepping all failed from it with the drawn bias, and the transient fallback ended on that point.
+Without any guess for the bias and the OTA, the solver found the running point of both OTA decks at
+all four corners with no warning. The step transient of the same deck then failed at its first step
+at ss_cold ("timestep too small" at ``vcm``), from a starting point that agreed with the guessed one
+to 1e-14 A, while it ran with the guess. The trapezoidal rule, a 10 uV voltage tolerance, a
+largest step of 0.05 ns and tighter charge and current tolerances all failed the same way; a 1 GOhm
+shunt ran but moved the outputs by 26 mV. With the fixture's inductors at 1e4 H instead of 1e6 H the
+step runs; they move less than 10 pA in the 320 ns of the step.

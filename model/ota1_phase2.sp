@@ -34,11 +34,10 @@ XWX1N nn 0 cparasitic c=20f $ estimate, as XWX1P
 XF np nn sump sumn cmc vcm vcmi vbn drive integrator_fixture l={fixture_l}
 
 * OPERATING POINT
-* As in the loop benches: a 100 GOhm shunt on every node and a starting guess near the running levels.
+* A 100 GOhm shunt on every node, and no starting guess for the bias and the OTA: with the drawn
+* bias, the guess of the loop benches led the solver at ss_cold to a point with VBN at -0.82 V and
+* both outputs at the rail, while without it the solver finds the running point at every corner.
 .options rshunt=1e11 reltol=1e-6
-.nodeset v(vbp)={vdd-1.15} v(vbpc)={vdd-1.6} v(vbnc)=1.42 v(vbn)=1.01 v(vcmi)={vdd/3}
-+ v(xb.cm1)={vdd*5/6} v(xb.cm2)={vdd*4/6} v(xb.cm3)={vdd/2} v(xb.cm5)={vdd/6}
-+ v(sump)={vdd/3} v(sumn)={vdd/3} v(np)=1.5 v(nn)=1.5 v(cmc)=1.01
 
 .control
 set wr_singlescale
@@ -53,8 +52,9 @@ wrdata transfer_rising.txt v(np) v(nn) v(sump) v(sumn)
 dc vdrive 0 -2.6 -0.05
 wrdata transfer_falling.txt v(np) v(nn) v(sump) v(sumn)
 * The transient starts from the operating point and cannot take a step with 1e12 H in the
-* fixture. 1e6 H moves less than 1 pA in the 320 ns of the step.
-alterparam fixture_l=1e6
+* fixture. 1e4 H moves less than 10 pA in the 320 ns of the step, under 1 uV on the summing node;
+* with 1e6 H and no starting guess, the first step at ss_cold failed ("timestep too small" at VCM).
+alterparam fixture_l=1e4
 reset
 option reltol=1e-4 method=gear
 tran 0.02n 320n 0 0.1n
