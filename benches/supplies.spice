@@ -8,6 +8,11 @@ VDVDD dvdd 0 PWL(0 0 {ramp} {vddd})
 * REFERENCES THROUGH 100 OHM
 VVCM vcm_source 0 PWL(0 0 {ramp} 1.5)
 RVCM vcm_source vcm 100
+* The decoupling of the VCM reference. Without it VCM holds only tens of fF behind the 100 Ohm, a
+* time constant of picoseconds against steps of nanoseconds, where the trapezoidal rule can ring, and
+* runs stopped with "timestep too small" at vcm (design failure notes). The references keep no
+* capacitor, so their loading by the DAC shows.
+CVCM vcm 0 10p
 VVREFP vrefp_source 0 PWL(0 0 {ramp} 2.0)
 RVREFP vrefp_source vrefp 100
 VVREFN vrefn_source 0 PWL(0 0 {ramp} 1.0)

@@ -447,3 +447,17 @@ to 1e-14 A, while it ran with the guess. The trapezoidal rule, a 10 uV voltage t
 largest step of 0.05 ns and tighter charge and current tolerances all failed the same way; a 1 GOhm
 shunt ran but moved the outputs by 26 mV. With the fixture's inductors at 1e4 H instead of 1e6 H the
 step runs; they move less than 10 pA in the 320 ns of the step.
+
+Time step at the VCM node
+-------------------------
+With the clock starting after the ramp, the next clean-clone run still stopped twice with "timestep
+too small" at node ``vcm``: mismatch sample 43 of ``ota1_dc`` at 0.31 us, while the first phase 2
+switched on at about 1 V of AVDD with the clock still low, and ``integrator_start`` at tt at 17.1 us,
+in steady running. VCM reached the switches through the bench's 100 Ohm with only tens of fF on the
+node (3 fF to VSS and the switches' junctions and coupling in the extracted network), a time constant
+of picoseconds against steps of nanoseconds. Both runs ran through with Gear integration (a quarter
+more time) and with a 10 pF decoupling capacitor on VCM under the trapezoidal rule, with the same
+figures: the offset of sample 43 within 0.07 uV and the common-mode error at tt within 0.04 mV. The
+benches now decouple VCM with 10 pF, as a reference pin is decoupled; VREFP and VREFN keep no
+capacitor, so that the DAC's loading of the references stays in every run.
+
