@@ -22,8 +22,10 @@ RD d_source d 100
 * INTEGRATOR 1 WITH ITS CLOCK, BIAS AND NEXT STAGE
 .include integrator1_stage.spice
 
-* Trapezoidal steps: a quarter less time than Gear, with the same offset and gain within 0.05 dB.
-.options method=trap reltol=1e-4
+* Gear steps. The trapezoidal rule took a quarter less time with the same offset and gain within
+* 0.05 dB, but with the drawn clock generator about one mismatch sample in twelve stopped with
+* "timestep too small" in the power-up ramp (design failure notes).
+.options method=gear reltol=1e-4
 .tran 1n {22.2*period} 0 5n uic
 
 .control

@@ -8,11 +8,6 @@ VDVDD dvdd 0 PWL(0 0 {ramp} {vddd})
 * REFERENCES THROUGH 100 OHM
 VVCM vcm_source 0 PWL(0 0 {ramp} 1.5)
 RVCM vcm_source vcm 100
-* The decoupling of the VCM reference. Without it VCM holds only tens of fF behind the 100 Ohm, a
-* time constant of picoseconds against steps of nanoseconds, where the trapezoidal rule can ring, and
-* runs stopped with "timestep too small" at vcm (design failure notes). The references keep no
-* capacitor, so their loading by the DAC shows.
-CVCM vcm 0 10p
 VVREFP vrefp_source 0 PWL(0 0 {ramp} 2.0)
 RVREFP vrefp_source vrefp 100
 VVREFN vrefn_source 0 PWL(0 0 {ramp} 1.0)
@@ -20,10 +15,7 @@ RVREFN vrefn_source vrefn 100
 IIREF avdd iref PWL(0 0 {ramp} 10u) $ the 10 uA into IREF of the port table, ramped with AVDD
 
 * CLOCK
-* 2.048 MHz with 2 ns edges through 100 Ohm, scaled to AVDD; phase 1 follows the high half. The clock
-* starts two periods in (0.98 us, where the 1 us ramp is 98 % up), on the same grid of edges: clocked
-* from zero, 4 of 50 mismatch samples of ota1_dc stopped ("timestep too small") near 1.07 V of AVDD,
-* while the synchronizer's latches were still resolving.
-VCLKU clk_unit 0 PULSE(0 1 {2*period} 2n 2n {period/2-2n} {period})
+* 2.048 MHz with 2 ns edges through 100 Ohm, scaled to AVDD; phase 1 follows the high half.
+VCLKU clk_unit 0 PULSE(0 1 0 2n 2n {period/2-2n} {period})
 BCLK clk_source 0 V=v(clk_unit)*v(avdd)
 RCLK clk_source clk 100

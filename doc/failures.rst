@@ -425,14 +425,19 @@ Mismatch samples of the gain bench in the power-up ramp
 -------------------------------------------------------
 In the first clean-clone run with the drawn clock generator, 4 of the 50 mismatch samples of
 ``ota1_dc`` (7, 12, 28 and 40) stopped with "timestep too small" at node ``vcm`` 0.31 to 0.33 us into
-the power-up ramp, at about 1.07 V of AVDD, with the clock running from zero. A run of sample 7 to
-that time with every node saved showed the synchronizer's latches still resolving there
-(``reset_late`` held at 0.51 V). A 10 uV voltage tolerance did not help. The damped trapezoidal rule
-(``xmu=0.4``) ran those four through, but sample 14 then stopped in the same way. Gear integration
-ran samples 7 and 14 through, at about a quarter more time. With the clock held low until two periods
-in (0.98 us, the ramp 98 % up) and on the same grid of edges after, all five ran through with the
-plain trapezoidal rule, with the same offsets as Gear to 0.1 uV. Every bench now starts its clock
-there (``benches/supplies.spice``).
+the power-up ramp, at about 1.07 V of AVDD. A run of sample 7 to that time with every node saved
+showed the synchronizer's latches still resolving (``reset_late`` held at 0.51 V); in sample 43 of a
+later run, the first phase 2 was switching on there. Three changes each ran the stopped samples
+through and was undone when a further run (the 50 samples again, or the next clean-clone run) had
+other cases stop in the same way:
+the damped trapezoidal rule (``xmu=0.4``: sample 14 stopped), the clock held low until the ramp ended
+(sample 43 stopped, and ``integrator_start`` at tt at 17.1 us), and a 10 pF capacitor on VCM (samples
+5, 7, 20 and 22 stopped, and ``integrator_start`` at ss_cold at 16.1 us). A 10 uV voltage tolerance
+did not run sample 7 through. Gear integration ran every stopped case through (samples 5, 7, 14, 20,
+22 and 43, and both ``integrator_start`` runs), with the offsets of the trapezoidal runs within 0.1
+uV, at about a quarter more time. ``ota1_dc`` is back on Gear. The other transient benches stay on
+the trapezoidal rule with the decks of the first run, in which they all ran through; they simulate no
+mismatch, so each run repeats exactly.
 
 Operating point of the model's OTA decks with the drawn bias
 -------------------------------------------------------------
@@ -447,17 +452,3 @@ to 1e-14 A, while it ran with the guess. The trapezoidal rule, a 10 uV voltage t
 largest step of 0.05 ns and tighter charge and current tolerances all failed the same way; a 1 GOhm
 shunt ran but moved the outputs by 26 mV. With the fixture's inductors at 1e4 H instead of 1e6 H the
 step runs; they move less than 10 pA in the 320 ns of the step.
-
-Time step at the VCM node
--------------------------
-With the clock starting after the ramp, the next clean-clone run still stopped twice with "timestep
-too small" at node ``vcm``: mismatch sample 43 of ``ota1_dc`` at 0.31 us, while the first phase 2
-switched on at about 1 V of AVDD with the clock still low, and ``integrator_start`` at tt at 17.1 us,
-in steady running. VCM reached the switches through the bench's 100 Ohm with only tens of fF on the
-node (3 fF to VSS and the switches' junctions and coupling in the extracted network), a time constant
-of picoseconds against steps of nanoseconds. Both runs ran through with Gear integration (a quarter
-more time) and with a 10 pF decoupling capacitor on VCM under the trapezoidal rule, with the same
-figures: the offset of sample 43 within 0.07 uV and the common-mode error at tt within 0.04 mV. The
-benches now decouple VCM with 10 pF, as a reference pin is decoupled; VREFP and VREFN keep no
-capacitor, so that the DAC's loading of the references stays in every run.
-
