@@ -312,6 +312,13 @@ search, with 11 steps, in ``model_sndr`` and ``model_match``. Missed case: sampl
 Reset edge
 ----------
 
+The runs below were made at commit 30cc649, with the clock generator of that time, whose
+synchronizer is the one described in this section. The clock generator has since been made static:
+RSTI is now RST taken by a flip-flop at the CLK rise, and RSTL, which holds D low, rises at a P1 rise
+and falls just after a P2 fall (README, Design notes). ``make reset_sweep`` has not been run on the
+static clock generator, so these tables do not stand for it; the sign-off runs hold the default edge
+at every corner.
+
 RST is retimed inside the IP. The clock generator samples RST while CLK and P2 are both high, from
 the CLK rise until P2 falls, and releases the integrators (RSTI) at that edge. RSTL, which holds D
 low, follows one cycle later, and the comparator makes the first counted decision at the P1 edge of
