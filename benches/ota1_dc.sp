@@ -2,6 +2,13 @@ OTA1 gain and offset in the running integrator, X1 stepped across plus and minus
 .include ../cells/integrator1.spice
 .include supplies.spice
 
+* A ramp of 0.2 us, against 1 us in the other benches: AVDD is up before the first fall of CLK, so the
+* latches of the clock generator settle at the full supply. With the 1 us ramp, one mismatch sample in
+* twelve stopped with "timestep too small" while AVDD passed about 1.1 V and the reset synchronizer's
+* latches were still resolving, in Gear and in trapezoidal steps (design failure notes). The start-up
+* bench keeps its slow ramp.
+.param ramp=0.2u
+
 * INPUT
 * D is held low, so X1 moves by (U + 1)/4 a cycle: U = -1.576 V walks X1 to -0.72 V in five cycles,
 * then U = -0.424 V walks it to +0.72 V in ten. U changes inside the phase 2 of the fifth cycle. The
@@ -22,10 +29,8 @@ RD d_source d 100
 * INTEGRATOR 1 WITH ITS CLOCK, BIAS AND NEXT STAGE
 .include integrator1_stage.spice
 
-* Gear steps. The trapezoidal rule took a quarter less time with the same offset and gain within
-* 0.05 dB, but with the drawn clock generator about one mismatch sample in twelve stopped with
-* "timestep too small" in the power-up ramp (design failure notes).
-.options method=gear reltol=1e-4
+* Trapezoidal steps: a quarter less time than Gear, with the same offset and gain within 0.05 dB.
+.options method=trap reltol=1e-4
 .tran 1n {22.2*period} 0 5n uic
 
 .control

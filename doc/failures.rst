@@ -435,9 +435,29 @@ the damped trapezoidal rule (``xmu=0.4``: sample 14 stopped), the clock held low
 5, 7, 20 and 22 stopped, and ``integrator_start`` at ss_cold at 16.1 us). A 10 uV voltage tolerance
 did not run sample 7 through. Gear integration ran every stopped case through (samples 5, 7, 14, 20,
 22 and 43, and both ``integrator_start`` runs), with the offsets of the trapezoidal runs within 0.1
-uV, at about a quarter more time. ``ota1_dc`` is back on Gear. The other transient benches stay on
-the trapezoidal rule with the decks of the first run, in which they all ran through; they simulate no
-mismatch, so each run repeats exactly.
+uV, at about a quarter more time, and ``ota1_dc`` went back to Gear. The next clean-clone run then
+lost samples 6, 13, 29 and 41 in the same way, 0.31 to 0.35 us into the ramp. A run of sample 13 to
+its stop with every node saved showed the reset synchronizer's slave latch at its balance point (RSTI
+at 0.62 V and RSTIB at 0.65 V with AVDD at 1.1 V) and integrator 1's reset switches half on. Every stop
+of this bench has fallen there, in the first phase 2 of the ramp, where the clock generator's latches
+resolve slowly at a supply near the devices' thresholds; a mismatch sample only shifts that moment.
+
+We then screened changes on the first microsecond alone, the deck cut to 1 us, over the fixed seeds
+of sign-off's samples (1 to 50):
+
+* Gear, as in that run: samples 6, 13, 29 and 41 stopped, the same four as in sign-off;
+* Gear with ``itl4=200``, or with ``gmin=1e-10``: the same four stopped;
+* Gear with ``vntol=1e-5``: five others stopped (10, 18, 27, 36 and 49);
+* Gear with ``abstol=1e-10 vntol=1e-5``: sample 11 stopped;
+* Gear with a 100 GOhm shunt on every node (``rshunt=1e11``): none of the 50, but 5 of seeds 51 to
+  150 stopped;
+* a 0.2 us ramp, so that AVDD is up before the first fall of CLK: none of seeds 1 to 150 stopped, in
+  Gear or in trapezoidal steps.
+
+``ota1_dc`` now ramps its sources in 0.2 us and is back on the trapezoidal rule. The other transient
+benches keep the 1 us ramp (``integrator_start`` its 5 us ramp, which the start-up row is about)
+with the decks of the first run, in which they all ran through; they simulate no mismatch, so each
+run repeats exactly.
 
 Operating point of the model's OTA decks with the drawn bias
 -------------------------------------------------------------
@@ -452,3 +472,14 @@ to 1e-14 A, while it ran with the guess. The trapezoidal rule, a 10 uV voltage t
 largest step of 0.05 ns and tighter charge and current tolerances all failed the same way; a 1 GOhm
 shunt ran but moved the outputs by 26 mV. With the fixture's inductors at 1e4 H instead of 1e6 H the
 step runs; they move less than 10 pA in the 320 ns of the step.
+
+In the next clean-clone run the planted fault ``integrator2_extra_sampling_unit``, which adds a Cs2
+unit a side to the load of OTA1's deck, was not judged: OTA1's deck failed its operating point at
+ss_cold (gmin stepping, source stepping and the transient fallback all failed) and its first step
+at ss_hot ("timestep too small" at 0.2 ps). Rerun by hand, the same decks failed the same way, and
+so did the first step at ss_hot with the trapezoidal rule, with 1e2 or 1e8 H in the fixture, or
+with the largest step at 0.02 ns. A starting guess for the nodes of the integrator's own loop only
+(the summing nodes at 1.0 V, the outputs at 1.5 V, CMC at 1.07 V), none for the bias, ran OTA1's
+and OTA2's decks with and without the fault at all four corners, each operating point by gmin
+stepping. Without the fault, the transfer and noise tables came out as before within 10 nV and
+1e-10 V2/Hz. Both decks now carry that guess.

@@ -34,10 +34,13 @@ XWX1N nn 0 cparasitic c=20f $ estimate, as XWX1P
 XF np nn sump sumn cmc vcm vcmi vbn drive integrator_fixture l={fixture_l}
 
 * OPERATING POINT
-* A 100 GOhm shunt on every node, and no starting guess for the bias and the OTA: with the drawn
-* bias, the guess of the loop benches led the solver at ss_cold to a point with VBN at -0.82 V and
-* both outputs at the rail, while without it the solver finds the running point at every corner.
+* A 100 GOhm shunt on every node, and a starting guess for the nodes of the integrator's own loop
+* only: the summing nodes at 1.0 V (VCMI is a third of AVDD), the outputs at VCM and CMC at 1.07 V,
+* near VBN. With the loop benches' guess for the bias too, the solver at ss_cold ended on a point
+* with VBN at -0.82 V and both outputs at the rail; with no guess at all, a netlist that differed
+* only in integrator 2's load failed the operating point at ss_cold and the first step at ss_hot.
 .options rshunt=1e11 reltol=1e-6
+.nodeset v(sump)=1.0 v(sumn)=1.0 v(np)=1.5 v(nn)=1.5 v(cmc)=1.07
 
 .control
 set wr_singlescale
@@ -53,7 +56,7 @@ dc vdrive 0 -2.6 -0.05
 wrdata transfer_falling.txt v(np) v(nn) v(sump) v(sumn)
 * The transient starts from the operating point and cannot take a step with 1e12 H in the
 * fixture. 1e4 H moves less than 10 pA in the 320 ns of the step, under 1 uV on the summing node;
-* with 1e6 H and no starting guess, the first step at ss_cold failed ("timestep too small" at VCM).
+* with 1e6 H the first step at ss_cold failed ("timestep too small" at VCM).
 alterparam fixture_l=1e4
 reset
 option reltol=1e-4 method=gear

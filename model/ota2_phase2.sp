@@ -33,13 +33,12 @@ XQ avdd 0 np nn 0 avdd d db comparator
 XF np nn sump sumn cmc vcm vcmi vbn drive integrator_fixture l={fixture_l}
 
 * OPERATING POINT
-* A 100 GOhm shunt on every node, and a starting guess for the comparator's state only: with the
-* drawn bias, the guess of the loop benches for the bias and the OTA led the solver for OTA1 at ss_cold
-* to a point with VBN at -0.82 V and both outputs at the rail, and without it the solver finds the
-* running point of either OTA at every corner.
+* A 100 GOhm shunt on every node, and a starting guess for the comparator's state and for the nodes
+* of the integrator's own loop, as in OTA1's deck, but none for the bias.
 .options rshunt=1e11 reltol=1e-6
 .nodeset v(xq.outp)={vdd} v(xq.outn)={vdd} v(xq.drainp)={vdd} v(xq.drainn)={vdd} v(xq.tail)=0
 + v(xq.set)=0 v(xq.clear)=0 v(xq.q)=0 v(xq.qb)={vdd} v(d)=0 v(db)={vdd}
++ v(sump)=1.0 v(sumn)=1.0 v(np)=1.5 v(nn)=1.5 v(cmc)=1.07
 
 .control
 set wr_singlescale
@@ -55,7 +54,7 @@ dc vdrive 0 -2.6 -0.05
 wrdata transfer_falling.txt v(np) v(nn) v(sump) v(sumn)
 * The transient starts from the operating point and cannot take a step with 1e12 H in the
 * fixture. 1e4 H moves less than 10 pA in the 320 ns of the step, under 1 uV on the summing node;
-* with 1e6 H and no starting guess, the first step at ss_cold failed ("timestep too small" at VCM).
+* with 1e6 H the first step at ss_cold failed ("timestep too small" at VCM).
 alterparam fixture_l=1e4
 reset
 option reltol=1e-4 method=gear
