@@ -481,5 +481,5 @@ so did the first step at ss_hot with the trapezoidal rule, with 1e2 or 1e8 H in 
 with the largest step at 0.02 ns. A starting guess for the nodes of the integrator's own loop only
 (the summing nodes at 1.0 V, the outputs at 1.5 V, CMC at 1.07 V), none for the bias, ran OTA1's
 and OTA2's decks with and without the fault at all four corners, each operating point by gmin
-stepping. Without the fault, the transfer and noise tables came out as before within 10 nV and
-1e-10 V2/Hz. Both decks now carry that guess.
+stepping. Without the fault, the transfer tables came out as before within 11 nV and the noise
+spectra within 0.01 %. Both decks now carry that guess.
