@@ -4,6 +4,10 @@ Modulator ones-count error at a DC input and with TEST asserted, from reset
 .include supplies.spice
 .param vin=-0.6 test=0
 
+* A ramp of 0.2 us, as in ota1_dc: AVDD is up before the first fall of CLK, so the clock generator's
+* latches settle at the full supply, where Gear steps (below) run through the start.
+.param ramp=0.2u
+
 * INPUT AND CONTROLS
 VINP inp_source 0 PWL(0 0 {ramp} {1.5+vin/2})
 RINP inp_source inp 100
@@ -18,13 +22,14 @@ RTEST test_source test 100
 XDUT avdd dvdd 0 inp inn vcm vrefp vrefn iref clk rst test dout modulator
 CDOUT dout 0 20f $ counter input
 
-* Trapezoidal steps at reltol 1e-4 and a 10 ns largest step, a fiftieth of the clock period (see
-* the design failure notes). Most steps fall at the clock edges, where the truncation error, not the
-* largest step, sets them. ngspice's own sparse solver, not KLU: with the extracted leaves of
-* integrator 1, KLU took three times as long.
-* The voltage tolerance is 10 uV, far below any decision of the run, because at the default 1 uV the
-* run at ss_cold with the drawn clock generator stopped at a P1 edge with "timestep too small".
-.options method=trap reltol=1e-4 vntol=1e-5
+* Gear steps at reltol 1e-4 and a 10 ns largest step, a fiftieth of the clock period (see the design
+* failure notes). Most steps fall at the clock edges, where the truncation error, not the largest
+* step, sets them. ngspice's own sparse solver, not KLU: with the extracted leaves of integrator 1,
+* KLU took three times as long. The voltage tolerance is 10 uV, far below any decision of the run.
+* With trapezoidal steps, as in modulator_dc, the run at 0.5 V at ss_cold with the five drawn leaves
+* stopped at a P1 edge with "timestep too small", with a 1 us or a 0.2 us ramp; Gear steps take about
+* half as long again.
+.options method=gear reltol=1e-4 vntol=1e-5
 .tran 1n {137.3*period} 0 10n uic
 
 .control

@@ -413,6 +413,18 @@ gmin changed nothing, and a 1 TOhm shunt moved the stop to 33.2 us. A 10 uV volt
 0.8415 mW). The 128-cycle decks now use ``vntol=1e-5``, which lies far below the millivolts that any
 decision of those runs turns on.
 
+In the next clean-clone run, ``model_match`` at ss_cold, which runs the ``modulator_transfer`` deck at
+0.5 V, stopped the same way at 26.4 us, at a P1 edge, while ``modulator_dc`` at the same corner and
+input ran through. A run from 26.25 us to the stop with every node saved showed the lead node of the
+P1 path (``lead1``, behind its rppd resistor) falling at 0.4 V/ns and nothing else moving fast. Rerun
+to 30 us, the deck stopped at 12.2 us with a 5 ns largest step, and ran through with Gear steps or
+with a 0.2 us ramp; run whole, the 0.2 us ramp stopped at 52.3 us, while Gear ran through (96 ones,
+931 s of CPU against about 600 s for the trapezoidal rule). With Gear steps and the 0.2 us ramp, all
+seven runs of that deck in a sign-off run (the two of ``modulator_transfer`` and the five of
+``model_match``) ran through with the counts of that run: 26, 65, and 96 at each of the five. The
+deck now takes Gear steps and the 0.2 us ramp. ``modulator_dc`` stays on the trapezoidal rule, with
+which it ran through at all four corners.
+
 The kit's PCell library at the same time in two scripts
 -------------------------------------------------------
 A layout script started while another was importing the kit's PCell library stopped with

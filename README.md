@@ -23,91 +23,125 @@ repeated instances a device, so that the offset of the channel is designed in ra
 ## Results
 
 The figures below come from ngspice with the PDK's models, or from the real-number model whose
-parameters come from block simulations at the same corner in the same run. OTA1 and the network of
-integrator 1 are drawn (see "Drawn integrator 1"): in every bench that holds them they are simulated
-from their extraction, marked "after extraction" below, while the bias, clock generator, DAC driver,
-integrator 2, comparator and output inverter are still schematics with estimated wire loads. Sign-off's
-own table calls every transistor row "met on the schematic", because each bench holds some of those
-schematic blocks. All figures come from the `signoff run signoff/modulator.toml` that `.ci/run` made in
-a clean clone of this repository at commit fd6c5be, with an empty HOME, which ended **SIGNOFF PASS**;
-the commits after it change documents and the wording of the pending list only. After a run, the
-values of every corner are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table`
-turns them into the table of `doc/datasheet.rst`.
+parameters come from block simulations at the same corner in the same run. Five of the nine leaves
+are drawn: OTA1, the network of integrator 1, the bias, the clock generator and the DAC driver (see
+"Drawn blocks"). In every bench that holds them they are simulated from their extraction, while
+integrator 2 (OTA2, its network and its SC CMFB), the comparator and the output inverter are still
+schematics with estimated wire loads. Sign-off's own table calls every transistor row "met on the
+schematic", because every bench holds some of those schematic blocks; the Netlist column below says
+which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
+`.ci/run` made in a clean clone of this repository at commit @@COMMIT, with an empty HOME, which ended
+**SIGNOFF PASS**; the commits after it change documents only. After a run, the values of every corner
+are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table` turns them into the table
+of `doc/datasheet.rst`.
+
+"Five leaves extracted" means OTA1, integrator 1's network, the bias, the clock generator and the
+DAC driver from their extraction, every other block from its schematic.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain, OTA1 DC gain over plus and minus 0.72 V of X1 | at least 60 dB | 84.9 dB (84.9 to 88.8) | ss_hot | after extraction | `ota1_dc` |
-| integrator1_pm, worse of the two phases | at least 55 deg | 84.6 deg (84.6 to 92.3) | ff_cold | after extraction | `integrator1_loop` |
-| integrator2_pm, worse of the two phases | at least 55 deg | 88.1 deg (88.1 to 92.6) | ff_cold | schematic | `integrator2_loop` |
-| cmfb_start, CM error 20 us after power-up | at most 50 mV | 15.6 mV (8.4 to 15.6) | ff_cold | after extraction | `integrator_start` |
-| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 116.4 ns (112.5 to 116.4) | ff_cold | after extraction | `integrator1_settle` |
-| ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.58 mV | tt | after extraction | `ota1_dc` |
-| ota1_offset_extracted (stretch) | at most 1.0 mV | 0.58 mV | tt | after extraction | `ota1_dc` |
-| ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | after extraction | `modulator_dc` |
-| function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 1 with TEST (65 ones against 64) | tt | after extraction | `modulator_transfer` |
-| power, AVDD and DVDD | at most 2.3 mW | 0.893 mW | tt | after extraction | `modulator_dc` |
-| sndr, -6 dBFS tone near 1 kHz, 8 kHz band | at least 78 dB | 82.8 dB (82.8 to 83.8) | tt | model | `model_sndr` |
-| sfdr (stretch) | at least 95 dB | 94.8 dB (94.8 to 98.4), not met at tt | tt | model | `model_sndr` |
-| model_match, ones in 128 cycles at 0.5 V, model against transistors | at most 2 | 0 (96 and 96 at every corner) | all four | model and after extraction | `model_match` |
+| ota1_gain, OTA1 DC gain over plus and minus 0.72 V of X1 | at least 60 dB | @@ | ss_hot | five leaves extracted | `ota1_dc` |
+| integrator1_pm, worse of the two phases | at least 55 deg | 84.8 deg (84.8 to 92.3) | ff_cold | OTA1, the network and the bias extracted | `integrator1_loop` |
+| integrator2_pm, worse of the two phases | at least 55 deg | 88.2 deg (88.2 to 92.7) | ff_cold | bias extracted | `integrator2_loop` |
+| cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.4 mV (8.4 to 16.4) | ff_cold | five leaves extracted | `integrator_start` |
+| integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 87.8 ns (71.7 to 87.8) | ss_cold | five leaves extracted | `integrator1_settle` |
+| ota1_offset, sigma of 50 samples | at most 1.5 mV | @@ mV | tt | five leaves extracted | `ota1_dc` |
+| ota1_offset_extracted (stretch) | at most 1.0 mV | @@ mV | tt | five leaves extracted | `ota1_dc` |
+| ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | five leaves extracted | `modulator_dc` |
+| function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 1 with TEST (65 ones against 64) | tt | five leaves extracted | `modulator_transfer` |
+| power, AVDD and DVDD | at most 2.3 mW | 0.968 mW | tt | five leaves extracted | `modulator_dc` |
+| sndr, -6 dBFS tone near 1 kHz, 8 kHz band | at least 78 dB | 83.1 dB (83.1 to 83.8) | ss_hot | model | `model_sndr` |
+| sfdr (stretch) | at least 95 dB | 95.8 dB (95.8 to 97.6) | ss_cold | model | `model_sndr` |
+| model_match, ones in 128 cycles at 0.5 V, model against transistors | at most 2 | 0 (96 and 96 at every corner) | all four | model and five leaves extracted | `model_match` |
 | logic_bench, failures of the counter's bench around the model | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_reset, outputs unknown after reset | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_routed, router violations | 0 | 0 | slow and fast | routed layout | `logic_flow` |
 | logic_setup, worst setup slack, 5 % derate | at least 0 ns | 192.6 ns | slow (1.08 V, 125 C) | routed layout | `logic_flow` |
 | logic_hold, worst hold slack, 5 % derate | at least 0 ns | 0.132 ns | fast (1.32 V, -40 C) | routed layout | `logic_flow` |
-| ota1_gain_span, project row | at least 0.69 V | 0.7117 V (0.7117 to 0.7131) | ff_cold | after extraction | `ota1_dc` |
-| clock_gap, project row | 3 to 8 ns | 3.36 ns (3.36 to 5.49) | ff_cold | after extraction | `integrator1_settle` |
-| integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 90.8 ns (72.9 to 90.8) | ss_cold | after extraction | `integrator1_settle` |
-| near_zero_count, project row: transistors' count error at 0.495 V | at most 3 | 0 (96 ones) | tt | after extraction | `model_match` |
-| model_match_near_zero, project row: model against transistors at 0.495 V | at most 2 | 0 (96 and 96) | tt | model and after extraction | `model_match` |
+| ota1_gain_span, project row | at least 0.69 V | @@ | ff_cold | five leaves extracted | `ota1_dc` |
+| ota1_offset_nominal, project row: OTA1's offset with no mismatch | at most 50 uV | @@ | @@ | five leaves extracted | `ota1_dc` |
+| clock_gap, project row | 3 to 8 ns | 3.58 ns (3.58 to 6.81) | ff_cold | five leaves extracted | `integrator1_settle` |
+| integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 88.1 ns (71.6 to 88.1) | ss_cold | five leaves extracted | `integrator1_settle` |
+| near_zero_count, project row: transistors' count error at 0.495 V | at most 3 | 0 (96 ones) | tt | five leaves extracted | `model_match` |
+| model_match_near_zero, project row: model against transistors at 0.495 V | at most 2 | 0 (96 and 96) | tt | model and five leaves extracted | `model_match` |
+| rail_excursion, project row: any net of the clock generator and DAC driver beyond AVDD or below VSS for over 1 ns | at most 100 mV | 37.7 mV (17.6 to 37.7) | ss_hot | five leaves extracted | `clock_phases` |
+| early_lead, project row: shortest lead of an early phase over its main phase | at least 2 ns | 2.37 ns (2.37 to 2.99) | ff_cold | five leaves extracted | `clock_phases` |
+| early_lead_longest, project row: longest such lead | at most 4 ns | 3.53 ns (2.83 to 3.53) | ss_cold | five leaves extracted | `clock_phases` |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
-parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean +0.19 mV, worst
-+1.48 mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
+parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean @@ mV, worst
+@@ mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
 the benches print at every corner include the OTA1 input and output common mode in the running
-integrator (1.07 to 1.22 V and 1.504 to 1.515 V), the crossover of each loop (12 to 45 MHz), the
-settling overshoot (3.2 to 8.3 %), and in the step from the edge of the swing, X1 kicked to -1.25 to
--1.32 V with each output kept between 0.78 and 2.15 V. At -6 dBFS the model's X1 peaks at 0.68 V
-and X2 at 1.04 to 1.05 V, against output limits of 2.0 to 2.35 V that it measures at each corner, and
-its in-band noise is 22.9 to 25.7 uV. The block runs of the model give OTA1 84.8 to 88.7 dB of gain
-in its phase 2 network and OTA2 84.4 to 88.5 dB.
+integrator (@@ V and @@ V), the share of X2 that the comparator sees when its outputs separate
+(98.6 to 99.0 %), the crossover of each loop (12 to 45 MHz), the settling overshoot, and in the step
+from the edge of the swing, the kick of X1 and the lowest and highest output. At -6 dBFS the
+model's in-band noise is 22.8 to 24.7 uV. The block runs of the model give OTA1 @@ dB of gain in its
+phase 2 network and OTA2 @@ dB.
+
+## Getting started
+
+On a design machine with the tools of "Use" below, in a fresh clone:
+
+```
+export PDK_ROOT=/opt/pdk                      # the folder that holds ihp-sg13g2
+python3 -m pip install numpy pytest klayout
+```
+
+`make sim` draws the five leaves, extracts them and runs `modulator_dc` at the typical corner, the
+128 cycles from reset at 0.5 V. It took @@ minutes of wall time here and ends with:
+
+```
+@@SIM
+```
+
+`make test` is the CI command: the unit tests, the own rule checks, then both sign-off runs side by
+side. In the clean clone named above it took @@ minutes on eight cores and ended with the last line
+`SIGNOFF PASS modulator (signed off): ...` of the modulator's run (the integrator1 run ends
+`SIGNOFF OPEN`, see below). Without the kit, `make` stops at once with
+`PDK_ROOT (unset) holds no ihp-sg13g2 kit`.
 
 The sign-off run plants three faults, each in a copy of the project, and each is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `ota1_short_top_sources` | OTA1's top sources drawn at the minimum length, in the schematic and the layout script | ota1_gain: 23.0 to 45.9 dB at the four corners |
-| `integrator2_extra_sampling_unit` | integrator 2's Cs2 drawn with three units a side where two were meant | sndr on the model: 68.2 to 71.1 dB at the four corners |
-| `counter_window_short` | the counter's window one cycle short (255 or 4095 cycles) | logic_bench: 256 failures |
+| `ota1_short_top_sources` | OTA1's top sources drawn at the minimum length, in the schematic and the layout script | ota1_gain: @@ dB at the four corners |
+| `integrator2_extra_sampling_unit` | integrator 2's Cs2 drawn with three units a side where two were meant | sndr on the model: @@ dB at the four corners |
+| `counter_window_short` | the counter's window one cycle short (255 or 4095 cycles) | logic_bench: @@ failures |
 
-The drawn integrator 1 is judged on its own by `signoff run signoff/integrator1.toml` (kind analog) in
-the same run of `.ci/run`, which ended SIGNOFF OPEN, with the same corners and its settling rows measured on the extraction of the whole integrator:
+The drawn blocks are judged on their own by `signoff run signoff/integrator1.toml` (kind analog) in
+the same run of `.ci/run`, which ended SIGNOFF OPEN, with the same corners and its settling rows
+measured on the extraction of the whole of integrator 1:
 
 | Check or row | Limit | Figure | Run |
 |---|---|---|---|
-| DRC, the kit's deck | no errors | no errors | `signoff run signoff/integrator1.toml` |
-| LVS against the schematics of integrator 1, OTA1 and the network | match | match (netgen: circuits match uniquely) | same |
-| Wiring capacitance from extraction | | 1641 fF over 36,530 um2 | same |
-| integrator1_settle, extracted whole | at most 220 ns | 116.4 ns (112.5 to 116.4) at ff_cold; open, see below | same |
-| integrator1_settle_edge, project row, extracted whole | at most 220 ns | 90.8 ns (72.9 to 90.8) at ss_cold; open, see below | same |
+| DRC, the kit's deck, on integrator 1, the bias, the clock generator and the DAC driver | no errors | no errors on any of the four | `signoff run signoff/integrator1.toml` |
+| LVS of each of the four against its schematic | match | match on all four | same |
+| Wiring capacitance from extraction | | integrator 1 @@ fF (36,530 um2), bias @@ fF (5,130 um2), clock generator @@ fF (18,404 um2), DAC driver @@ fF (810 um2) | same |
+| integrator1_settle, extracted whole | at most 220 ns | @@ | same |
+| integrator1_settle_edge, project row, extracted whole | at most 220 ns | @@ | same |
 | Planted fault `ci1_row_strip_short` | caught by LVS | caught: LVS fails on the patched copy | same |
 
 Both settling rows stay open there, listed in `signoff/pending`: kind analog counts a row after
-extraction only when every block of its bench is drawn, and the bias, clock generator, DAC driver and
-integrator 2 around it are not. `make rules` measures LU.b and the wide-metal spacing rules on the
-three GDS files: no violation in any of the three.
+extraction only when every block of its bench is drawn, and integrator 2 in that bench is not.
+`make rules` measures LU.b and the wide-metal spacing rules on the six GDS files: no violation in any.
 
-Four make targets run further cases outside CI. The first three are recorded with their commands in `doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`.
-They simulate OTA1 and the network extracted where marked, every other block as a schematic:
+Four make targets run further cases outside CI. The first three are recorded with their commands in
+`doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`. They were made on earlier
+designs and were not run again on this one: the crossings and the reset sweep at commit 30cc649,
+with the first clock generator (before it was made static) and its schematic, the bias and the DAC
+driver also schematics, and OTA1 and the network extracted as then drawn; the offset sweep on the
+schematics of that time; the model runs at commit 995ff73. The pending list carries that as an open
+item.
 
 | Run | Cases | Result |
 |---|---|---|
-| `make crossings`, leaves extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met; lowest OTA1 gain 79.8 dB (ss 3.0 V 125 C bcs), slowest settling 115.8 ns, 96 or 97 ones |
+| `make crossings`, OTA1 and the network extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met; lowest OTA1 gain 79.8 dB (ss 3.0 V 125 C bcs), slowest settling 115.8 ns (with the settling bench of that time, whose figure held its own input edge), 96 or 97 ones |
 | `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.12 ns from the P1 edge to D or DB |
 | `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
 | `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
-| `make reset_sweep`, leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the window edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case, DOUT never between levels when sampled |
+| `make reset_sweep`, OTA1 and the network extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the window edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case, DOUT never between levels when sampled |
 | `make model_runs`, model | SNDR against the level of a tone near 1 kHz, -80 to 0 dBFS, at tt and ss_hot | 82.8 and 83.2 dB at -6 dBFS, peak 85.2 and 84.6 dB at -3 dBFS, 78.3 and 78.1 dB at -1 dBFS, 46.6 and 46.4 dB at 0 dBFS where the loop overloads |
-| `make model_runs`, model and leaves extracted | ones in 128 cycles from reset at tt, the model at 39 inputs from -0.95 to 0.95 V and the transistors at seven | the model within one count of the ideal loop, the transistors equal to it but at -0.9 V (7 against 8, as the model) |
+| `make model_runs`, model and OTA1 and the network extracted | ones in 128 cycles from reset at tt, the model at 39 inputs from -0.95 to 0.95 V and the transistors at seven | the model within one count of the ideal loop at all 39 inputs, one under it at -0.9 V and one over it at -0.85, -0.75, -0.5, -0.25 and +0.9 V; the transistors equal to the ideal loop at six of the seven inputs and one under it at -0.9 V (7 against 8), as the model; at +0.9 V the model counts 122 against the transistors' and the ideal loop's 121 |
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which the test
 command prints.
