@@ -83,9 +83,10 @@ R23 to R27. The last column names the bench, row or run of this project that cov
      - The circuit faults aim at ``ota1_dc`` and ``model_sndr``, the logic fault at ``logic_bench``,
        and every 128-cycle run stays within 6 core-minutes.
      - The fault entries in the sign-off configuration; the README records the run times. With the
-       extracted leaves of integrator 1, ``modulator_dc`` takes 5.52 core-minutes at tt and 6.04 at
-       ss_cold timed alone, just over the target at ss_cold (pending list). The whole of CI took 22
-       minutes and 135 core-minutes with the model, the counter and its flow.
+       five drawn leaves extracted, ``modulator_dc`` takes @@ core-minutes at tt and @@ at ss_cold
+       timed alone, over the target (pending list, runtime_128), against 5.52 and 6.04 with only
+       integrator 1 drawn. The clean-clone CI run of the README took 51.3 minutes and 322 core-minutes
+       (pending list, ci_time).
    * - R9
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.
@@ -184,7 +185,10 @@ R23 to R27. The last column names the bench, row or run of this project that cov
        the ideal loop included) lie 3.5 to 7.5 dB below the stretch row, so no dither is added. SFDR is read on the
        average of 16 periodograms of 65,536 samples as the tone over the largest in-band component,
        spur or floor.
-     - ``model_sndr`` at every corner (``sfdr_db``, ``spur_hz``, ``spur_over_floor_db``); unit tests of
+     - ``model_sndr`` at every corner (``sfdr_db``, ``spur_hz``, ``spur_over_floor_db``): the stretch
+       row is met at every corner in the clean-clone run of the README (95.5 to 97.4 dB; the largest
+       component lies at 7.2 to 8.0 kHz, and at no corner does it stand above the averaged floor as a
+       spur); unit tests of
        a -97 to -103 dBc spur in shaped noise found within 1 dB and of shaped noise alone with no spur
        above the averaged floor. The design failure notes record the runs.
    * - R19
@@ -219,7 +223,9 @@ R23 to R27. The last column names the bench, row or run of this project that cov
        before most of the pull, so it sees almost all of X2, and no change is needed.
      - ``clock_phases`` prints ``lead_min_ns`` and ``lead_max_ns``, held by the project rows
        ``early_lead`` (at least 2 ns) and ``early_lead_longest`` (at most 4 ns), and ``x2_kept_pct``,
-       the share of X2 left when the comparator's outputs separate, at every corner.
+       the share of X2 left when the comparator's outputs separate, at every corner: in the
+       clean-clone run of the README the leads lie between 2.37 ns (ff_cold) and 3.53 ns (ss_cold),
+       and 98.6 to 99.0 % of X2 is kept.
    * - R23
      - CI time: per-finger extraction of every drawn block would make the 128-cycle runs 41 % slower
        and CI 33 to 38 minutes.
@@ -227,7 +233,8 @@ R23 to R27. The last column names the bench, row or run of this project that cov
      - Every drawn block is simulated from its extraction with the fingers of each device joined
        (``make extracted``); the configurations may run side by side.
      - The README records the clean-clone CI time and the core-minutes of the 128-cycle run at tt and
-       ss_cold before and after each block is drawn.
+       ss_cold before and after each block is drawn. With five leaves drawn the clean-clone run took
+       51.3 minutes, over the 30 minutes aimed at (pending list, ci_time).
    * - R24
      - The 19 wire loads of ``cells/modulator.spice`` are ideal elements that LVS refuses, so the top
        cannot pass LVS while they stay.

@@ -17,15 +17,16 @@ TYPICAL = "tt"
 MODEL = "model, parameters from block runs at each corner"
 LEAVES = "transistors, OTA1, integrator 1's network, bias, clock generator and DAC driver extracted"
 LEAVES_IN_MODULATOR = LEAVES + ", other blocks schematic"
-SCHEMATIC = "transistors, schematic"
+LOOP1 = "transistors, OTA1, integrator 1's network and bias extracted, integrator 2's network schematic"
+LOOP2 = "transistors, bias extracted, OTA2 and integrator 2's network schematic"
 WHOLE = "transistors, integrator 1 extracted whole"
 
 # A figure's own entry is looked up ahead of its bench's, because model_match reports both the
 # transistors' error and the model's.
 SOURCES = {
     "ota1_dc": LEAVES_IN_MODULATOR,
-    "integrator1_loop": LEAVES_IN_MODULATOR,
-    "integrator2_loop": SCHEMATIC,
+    "integrator1_loop": LOOP1,
+    "integrator2_loop": LOOP2,
     "integrator_start": LEAVES_IN_MODULATOR,
     "integrator1_settle": LEAVES_IN_MODULATOR,
     "clock_phases": LEAVES_IN_MODULATOR,

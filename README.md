@@ -30,7 +30,7 @@ integrator 2 (OTA2, its network and its SC CMFB), the comparator and the output 
 schematics with estimated wire loads. Sign-off's own table calls every transistor row "met on the
 schematic", because every bench holds some of those schematic blocks; the Netlist column below says
 which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
-`.ci/run` made in a clean clone of this repository at commit @@COMMIT, with an empty HOME, which ended
+`.ci/run` made in a clean clone of this repository at commit 6ac9a21, with an empty HOME, which ended
 **SIGNOFF PASS**; the commits after it change documents only. After a run, the values of every corner
 are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table` turns them into the table
 of `doc/datasheet.rst`.
@@ -40,26 +40,26 @@ DAC driver from their extraction, every other block from its schematic.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| ota1_gain, OTA1 DC gain over plus and minus 0.72 V of X1 | at least 60 dB | @@ | ss_hot | five leaves extracted | `ota1_dc` |
+| ota1_gain, OTA1 DC gain over plus and minus 0.72 V of X1 | at least 60 dB | 85.1 dB (85.1 to 88.8) | ss_hot | five leaves extracted | `ota1_dc` |
 | integrator1_pm, worse of the two phases | at least 55 deg | 84.8 deg (84.8 to 92.3) | ff_cold | OTA1, the network and the bias extracted | `integrator1_loop` |
 | integrator2_pm, worse of the two phases | at least 55 deg | 88.2 deg (88.2 to 92.7) | ff_cold | bias extracted | `integrator2_loop` |
 | cmfb_start, CM error 20 us after power-up | at most 50 mV | 16.4 mV (8.4 to 16.4) | ff_cold | five leaves extracted | `integrator_start` |
 | integrator1_settle, 0.5 V step to 0.1 % | at most 220 ns | 87.8 ns (71.7 to 87.8) | ss_cold | five leaves extracted | `integrator1_settle` |
-| ota1_offset, sigma of 50 samples | at most 1.5 mV | @@ mV | tt | five leaves extracted | `ota1_dc` |
-| ota1_offset_extracted (stretch) | at most 1.0 mV | @@ mV | tt | five leaves extracted | `ota1_dc` |
+| ota1_offset, sigma of 50 samples | at most 1.5 mV | 0.618 mV | tt | five leaves extracted | `ota1_dc` |
+| ota1_offset_extracted (stretch) | at most 1.0 mV | 0.618 mV | tt | five leaves extracted | `ota1_dc` |
 | ones_count, 128 cycles at 0.5 V | 93 to 99 | 96 at every corner | all four | five leaves extracted | `modulator_dc` |
 | function_typical, count error at -0.6 V and with TEST | at most 3 | 0 at -0.6 V (26 ones) and 1 with TEST (65 ones against 64) | tt | five leaves extracted | `modulator_transfer` |
 | power, AVDD and DVDD | at most 2.3 mW | 0.968 mW | tt | five leaves extracted | `modulator_dc` |
-| sndr, -6 dBFS tone near 1 kHz, 8 kHz band | at least 78 dB | 83.1 dB (83.1 to 83.8) | ss_hot | model | `model_sndr` |
-| sfdr (stretch) | at least 95 dB | 95.8 dB (95.8 to 97.6) | ss_cold | model | `model_sndr` |
+| sndr, -6 dBFS tone near 1 kHz, 8 kHz band | at least 78 dB | 82.8 dB (82.8 to 84.0) | ss_hot | model | `model_sndr` |
+| sfdr (stretch) | at least 95 dB | 95.5 dB (95.5 to 97.4) | ss_hot | model | `model_sndr` |
 | model_match, ones in 128 cycles at 0.5 V, model against transistors | at most 2 | 0 (96 and 96 at every corner) | all four | model and five leaves extracted | `model_match` |
 | logic_bench, failures of the counter's bench around the model | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_reset, outputs unknown after reset | 0 | 0 | RTL | Icarus | `logic_bench` |
 | logic_routed, router violations | 0 | 0 | slow and fast | routed layout | `logic_flow` |
 | logic_setup, worst setup slack, 5 % derate | at least 0 ns | 192.6 ns | slow (1.08 V, 125 C) | routed layout | `logic_flow` |
 | logic_hold, worst hold slack, 5 % derate | at least 0 ns | 0.132 ns | fast (1.32 V, -40 C) | routed layout | `logic_flow` |
-| ota1_gain_span, project row | at least 0.69 V | @@ | ff_cold | five leaves extracted | `ota1_dc` |
-| ota1_offset_nominal, project row: OTA1's offset with no mismatch | at most 50 uV | @@ | @@ | five leaves extracted | `ota1_dc` |
+| ota1_gain_span, project row | at least 0.69 V | 0.7131 V (0.7131 to 0.7144) | ff_cold | five leaves extracted | `ota1_dc` |
+| ota1_offset_nominal, project row: OTA1's offset with no mismatch | at most 50 uV | 4.58 uV (0.24 to 4.58) | ss_cold | five leaves extracted | `ota1_dc` |
 | clock_gap, project row | 3 to 8 ns | 3.58 ns (3.58 to 6.81) | ff_cold | five leaves extracted | `integrator1_settle` |
 | integrator1_settle_edge, project row: the 0.5 V step from X1 at -0.70 V | at most 220 ns | 88.1 ns (71.6 to 88.1) | ss_cold | five leaves extracted | `integrator1_settle` |
 | near_zero_count, project row: transistors' count error at 0.495 V | at most 3 | 0 (96 ones) | tt | five leaves extracted | `model_match` |
@@ -69,14 +69,14 @@ DAC driver from their extraction, every other block from its schematic.
 | early_lead_longest, project row: longest such lead | at most 4 ns | 3.53 ns (2.83 to 3.53) | ss_cold | five leaves extracted | `clock_phases` |
 
 The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with the range in
-parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean @@ mV, worst
-@@ mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
+parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean -0.023 mV, worst
+-1.44 mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
 the benches print at every corner include the OTA1 input and output common mode in the running
-integrator (@@ V and @@ V), the share of X2 that the comparator sees when its outputs separate
+integrator (1.059 to 1.222 V and 1.505 to 1.516 V), the share of X2 that the comparator sees when its outputs separate
 (98.6 to 99.0 %), the crossover of each loop (12 to 45 MHz), the settling overshoot, and in the step
 from the edge of the swing, the kick of X1 and the lowest and highest output. At -6 dBFS the
-model's in-band noise is 22.8 to 24.7 uV. The block runs of the model give OTA1 @@ dB of gain in its
-phase 2 network and OTA2 @@ dB.
+model's in-band noise is 22.5 to 25.6 uV, and X1 peaks at 0.69 V and X2 at 1.05 to 1.06 V. The block runs of the model give OTA1 84.9 to 88.8 dB of gain in its
+phase 2 network and OTA2 84.6 to 88.5 dB.
 
 ## Getting started
 
@@ -95,18 +95,20 @@ python3 -m pip install numpy pytest klayout
 ```
 
 `make test` is the CI command: the unit tests, the own rule checks, then both sign-off runs side by
-side. In the clean clone named above it took @@ minutes on eight cores and ended with the last line
-`SIGNOFF PASS modulator (signed off): ...` of the modulator's run (the integrator1 run ends
-`SIGNOFF OPEN`, see below). Without the kit, `make` stops at once with
-`PDK_ROOT (unset) holds no ihp-sg13g2 kit`.
+side. In the clean clone named above, `.ci/run`, which installs what it uses and then runs
+`make test`, took 51.3 minutes on eight cores (322 core-minutes) and ended with the modulator's
+verdict,
+`SIGNOFF PASS modulator: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`;
+the integrator1 run, printed before it, ends `SIGNOFF OPEN` (see below). Without the kit, `make`
+stops at once with `Makefile:16: *** PDK_ROOT (unset) holds no ihp-sg13g2 kit.  Stop.`
 
 The sign-off run plants three faults, each in a copy of the project, and each is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `ota1_short_top_sources` | OTA1's top sources drawn at the minimum length, in the schematic and the layout script | ota1_gain: @@ dB at the four corners |
-| `integrator2_extra_sampling_unit` | integrator 2's Cs2 drawn with three units a side where two were meant | sndr on the model: @@ dB at the four corners |
-| `counter_window_short` | the counter's window one cycle short (255 or 4095 cycles) | logic_bench: @@ failures |
+| `ota1_short_top_sources` | OTA1's top sources drawn at the minimum length, in the schematic and the layout script | ota1_gain: 22.1 to 46.0 dB at the four corners |
+| `integrator2_extra_sampling_unit` | integrator 2's Cs2 drawn with three units a side where two were meant | sndr on the model: 68.4 to 71.7 dB at the four corners |
+| `counter_window_short` | the counter's window one cycle short (255 or 4095 cycles) | logic_bench: 256 failures |
 
 The drawn blocks are judged on their own by `signoff run signoff/integrator1.toml` (kind analog) in
 the same run of `.ci/run`, which ended SIGNOFF OPEN, with the same corners and its settling rows
@@ -116,9 +118,9 @@ measured on the extraction of the whole of integrator 1:
 |---|---|---|---|
 | DRC, the kit's deck, on integrator 1, the bias, the clock generator and the DAC driver | no errors | no errors on any of the four | `signoff run signoff/integrator1.toml` |
 | LVS of each of the four against its schematic | match | match on all four | same |
-| Wiring capacitance from extraction | | integrator 1 @@ fF (36,530 um2), bias @@ fF (5,130 um2), clock generator @@ fF (18,404 um2), DAC driver @@ fF (810 um2) | same |
-| integrator1_settle, extracted whole | at most 220 ns | @@ | same |
-| integrator1_settle_edge, project row, extracted whole | at most 220 ns | @@ | same |
+| Wiring capacitance from extraction | | integrator 1 1710 fF over 36,530 um2, bias 339 fF over 5,130 um2, clock generator 854 fF over 18,404 um2, DAC driver 39 fF over 810 um2 | same |
+| integrator1_settle, extracted whole | at most 220 ns | 87.8 ns (71.7 to 87.8) at ss_cold; open, see below | same |
+| integrator1_settle_edge, project row, extracted whole | at most 220 ns | 88.1 ns (71.6 to 88.1) at ss_cold; open, see below | same |
 | Planted fault `ci1_row_strip_short` | caught by LVS | caught: LVS fails on the patched copy | same |
 
 Both settling rows stay open there, listed in `signoff/pending`: kind analog counts a row after
@@ -284,32 +286,41 @@ router's violations and the slack of each corner with a 5 % derate from OpenSTA 
 
 ## Benches and run times
 
-The whole of `.ci/run` in the clean clone named above took 22.2 minutes on eight cores and 135
-core-minutes (user CPU of `.ci/run` under `/usr/bin/time`), both sign-off runs and the four planted
-faults included. The run before the model, the counter and the flow were added (commit 3634539) took
-19 minutes and 128 core-minutes. The minutes of each bench below are the wall time of each of its runs
-in that sign-off run, from the times of the files in its run folder, summed over its runs. Up to
-eight single-threaded jobs ran at once on the eight cores, so they are close to core-minutes.
+The whole of `.ci/run` in the clean clone named above took 51.3 minutes on eight cores and 322
+core-minutes (user CPU of `.ci/run` under `/usr/bin/time`), both sign-off runs side by side and the
+four planted faults included: over the 30 minutes that the architecture aims at (pending list,
+ci_time). With only integrator 1 drawn (commit fd6c5be) it took 22.2 minutes and 135 core-minutes.
+The minutes of each bench below are the wall time of each of its runs in that sign-off run, from the
+times of the files in its run folder, summed over its runs. Up to eight single-threaded jobs ran at
+once on the eight cores, so they are close to core-minutes.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| `ota1_dc` | 4 corners and 50 mismatch samples | 39.8 | 0.81 |
-| `model_match` (block runs, model, 128-cycle transistor run) | 4 corners and 0.495 V at tt | 29.9 | 6.37 |
-| `modulator_dc`, 137 cycles | 4 corners | 22.2 | 6.02 |
-| `modulator_transfer`, 137 cycles | -0.6 V with and without TEST at tt | 11.0 | 5.60 |
-| `integrator_start` | 4 corners | 8.5 | 2.28 |
-| `model_sndr` (block runs, 262,144 model cycles) | 4 corners | 4.4 | 1.11 |
-| `integrator1_settle` | 4 corners | 3.5 | 0.90 |
-| `logic_flow` (OpenROAD on two cores) | 1 | 1.2 | 1.25 |
-| `integrator1_loop`, `integrator2_loop` | 4 corners each | 0.8 | 0.27 |
+| `ota1_dc` | 4 corners and 50 mismatch samples | 86.3 | 2.84 |
+| `model_match` (block runs, model, 128-cycle transistor run) | 4 corners and 0.495 V at tt | 78.5 | 17.17 |
+| `modulator_dc`, 137 cycles | 4 corners | 47.7 | 12.81 |
+| `modulator_transfer`, 137 cycles | -0.6 V with and without TEST at tt | 32.2 | 16.45 |
+| `integrator_start` | 4 corners | 21.7 | 5.69 |
+| `model_sndr` (block runs, 16 records of 65,536 model cycles) | 4 corners | 14.7 | 3.74 |
+| `integrator1_settle`, integrator1 configuration | 4 corners | 15.0 | 4.03 |
+| `integrator1_settle` | 4 corners | 8.9 | 2.32 |
+| `clock_phases`, 19 cycles | 4 corners | 7.7 | 2.06 |
+| `integrator1_loop`, `integrator2_loop` | 4 corners each | 2.8 | 0.64 |
+| `logic_flow` (OpenROAD on two cores) | 1 | 1.5 | 1.55 |
 | `logic_bench` | 1 | under 0.1 | |
 
-The planted faults took 136 s of wall time after the rows, and the integrator1 configuration 77 s for
-its rows. The 128-cycle transistor runs took 5.4 to 6.0 minutes each. Timed alone, `modulator_dc` takes 5.52
-core-minutes at tt and 6.04 at ss_cold, so the design review's 6 core-minutes (R8) hold at tt and are
-missed by 0.04 at ss_cold (pending list, runtime_128).
+The rows of the modulator took 2611 s of wall time, the planted faults 421 s after them, and the
+integrator1 configuration, beside them, 244 s for its rows. Timed in a fresh clone with one other
+ngspice job on the eight cores, `modulator_dc` takes @@ core-minutes at tt and @@ at ss_cold with
+the five leaves extracted, against 5.52 and 6.04 with only integrator 1 drawn, so the design review's
+6 core-minutes (R8) are missed (pending list, runtime_128). The static clock generator holds 134
+transistors where the first held 61, and in a run of the modulator each iteration costs about 40 %
+more, with 18 % more iterations (design failure notes). `modulator_transfer` takes Gear steps, about
+half as long again as the trapezoidal rule, because the trapezoidal run at ss_cold stopped at a P1
+edge (design failure notes).
 
-These changes shortened the runs without changing their figures:
+These changes, measured when only integrator 1 was drawn, shortened the runs without changing their
+figures:
 
 | Change | Before | After |
 |---|---|---|
