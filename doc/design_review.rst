@@ -83,10 +83,10 @@ R23 to R27. The last column names the bench, row or run of this project that cov
      - The circuit faults aim at ``ota1_dc`` and ``model_sndr``, the logic fault at ``logic_bench``,
        and every 128-cycle run stays within 6 core-minutes.
      - The fault entries in the sign-off configuration; the README records the run times. With the
-       five drawn leaves extracted, ``modulator_dc`` takes @@ core-minutes at tt and @@ at ss_cold
-       timed alone, over the target (pending list, runtime_128), against 5.52 and 6.04 with only
-       integrator 1 drawn. The clean-clone CI run of the README took 51.3 minutes and 322 core-minutes
-       (pending list, ci_time).
+       five drawn leaves extracted, ``modulator_dc`` takes 10.0 core-minutes at tt and 10.1 at ss_cold
+       timed side by side in fresh clones, over the target (pending list, runtime_128), against 5.52
+       and 6.04 with only integrator 1 drawn. The clean-clone CI run of the README took 51.3 minutes
+       and 322 core-minutes (pending list, ci_time).
    * - R9
      - From reset, at -0.6 V every tenth decision and at 0 V every fourth falls on X2 = 0 exactly,
        so the comparator's offset decides those bits.

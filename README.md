@@ -31,7 +31,8 @@ schematics with estimated wire loads. Sign-off's own table calls every transisto
 schematic", because every bench holds some of those schematic blocks; the Netlist column below says
 which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
 `.ci/run` made in a clean clone of this repository at commit 6ac9a21, with an empty HOME, which ended
-**SIGNOFF PASS**; the commits after it change documents only. After a run, the values of every corner
+**SIGNOFF PASS**; the commits after it change documents and the generator of the datasheet's table
+only. After a run, the values of every corner
 are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table` turns them into the table
 of `doc/datasheet.rst`.
 
@@ -88,10 +89,15 @@ python3 -m pip install numpy pytest klayout
 ```
 
 `make sim` draws the five leaves, extracts them and runs `modulator_dc` at the typical corner, the
-128 cycles from reset at 0.5 V. It took @@ minutes of wall time here and ends with:
+128 cycles from reset at 0.5 V. In a fresh clone with one other simulation on the machine it took
+10.1 minutes of wall time, of which the simulation took 10.0, and it ends with:
 
 ```
-@@SIM
+signoff sim signoff/modulator.toml modulator_dc --corner tt
+modulator_dc tt: ones=96, power_mw=0.96752
+row ones_count, met on the schematic: 96 (at least 93, at most 99) at tt
+row power, met on the schematic: 0.967521 mW (at most 2.3) at tt
+Not a sign-off. Schematic of integrator2, comparator, output_inverter; runs in build/signoff/modulator.sim.modulator_dc/spec
 ```
 
 `make test` is the CI command: the unit tests, the own rule checks, then both sign-off runs side by
@@ -311,7 +317,7 @@ once on the eight cores, so they are close to core-minutes.
 
 The rows of the modulator took 2611 s of wall time, the planted faults 421 s after them, and the
 integrator1 configuration, beside them, 244 s for its rows. Timed in a fresh clone with one other
-ngspice job on the eight cores, `modulator_dc` takes @@ core-minutes at tt and @@ at ss_cold with
+ngspice job on the eight cores, `modulator_dc` takes 10.0 core-minutes at tt and 10.1 at ss_cold with
 the five leaves extracted, against 5.52 and 6.04 with only integrator 1 drawn, so the design review's
 6 core-minutes (R8) are missed (pending list, runtime_128). The static clock generator holds 134
 transistors where the first held 61, and in a run of the modulator each iteration costs about 40 %
