@@ -32,9 +32,8 @@ schematic", because every bench holds some of those schematic blocks; the Netlis
 which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
 `.ci/run` made in a clean clone of this repository at commit 6ac9a21, with an empty HOME, which ended
 **SIGNOFF PASS**; the commits after it change documents and the generator of the datasheet's table
-only. After a run, the values of every corner
-are in `build/signoff/modulator/spec/values.csv`, and `make datasheet_table` turns them into the table
-of `doc/datasheet.rst`.
+only. After a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`, and
+`make datasheet_table` turns them into the table of `doc/datasheet.rst`.
 
 "Five leaves extracted" means OTA1, integrator 1's network, the bias, the clock generator and the
 DAC driver from their extraction, every other block from its schematic.
@@ -73,11 +72,12 @@ The figure is the worst over the corners tt, ss_hot, ss_cold and ff_cold, with t
 parentheses. The offset sigma comes from 50 fixed-seed mismatch samples at tt (mean -0.023 mV, worst
 -1.44 mV); 500 samples of the schematic give 0.67 mV (see "Sweeps outside CI"). Further figures that
 the benches print at every corner include the OTA1 input and output common mode in the running
-integrator (1.059 to 1.222 V and 1.505 to 1.516 V), the share of X2 that the comparator sees when its outputs separate
-(98.6 to 99.0 %), the crossover of each loop (12 to 45 MHz), the settling overshoot, and in the step
-from the edge of the swing, the kick of X1 and the lowest and highest output. At -6 dBFS the
-model's in-band noise is 22.5 to 25.6 uV, and X1 peaks at 0.69 V and X2 at 1.05 to 1.06 V. The block runs of the model give OTA1 84.9 to 88.8 dB of gain in its
-phase 2 network and OTA2 84.6 to 88.5 dB.
+integrator (1.059 to 1.222 V and 1.505 to 1.516 V), the share of X2 that the comparator sees when
+its outputs separate (98.6 to 99.0 %), the crossover of each loop (12 to 44 MHz), the settling
+overshoot, and in the step from the edge of the swing, the kick of X1 and the lowest and highest
+output. At -6 dBFS the model's in-band noise is 22.5 to 25.6 uV, and X1 peaks at 0.69 V and X2 at
+1.05 to 1.06 V. The block runs of the model give OTA1 84.9 to 88.8 dB of gain in its phase 2
+network and OTA2 84.6 to 88.5 dB.
 
 ## Getting started
 
