@@ -458,7 +458,9 @@ We then screened changes on the first microsecond alone, the deck cut to 1 us, o
 of sign-off's samples (1 to 50):
 
 * Gear, as in that run: samples 6, 13, 29 and 41 stopped, the same four as in sign-off;
-* Gear with ``itl4=200``, or with ``gmin=1e-10``: the same four stopped;
+* Gear with ``itl4=200``, or with ``gmin=1e-10``, tried on those four: all four stopped again
+  (a 1 ns largest step and a 3 us ramp ran the four through, and were not taken further because each
+  lengthens every run);
 * Gear with ``vntol=1e-5``: five others stopped (10, 18, 27, 36 and 49);
 * Gear with ``abstol=1e-10 vntol=1e-5``: sample 11 stopped;
 * Gear with a 100 GOhm shunt on every node (``rshunt=1e11``): none of the 50, but 5 of seeds 51 to
@@ -466,10 +468,12 @@ of sign-off's samples (1 to 50):
 * a 0.2 us ramp, so that AVDD is up before the first fall of CLK: none of seeds 1 to 150 stopped, in
   Gear or in trapezoidal steps.
 
-``ota1_dc`` now ramps its sources in 0.2 us and is back on the trapezoidal rule. The other transient
-benches keep the 1 us ramp (``integrator_start`` its 5 us ramp, which the start-up row is about)
-with the decks of the first run, in which they all ran through; they simulate no mismatch, so each
-run repeats exactly.
+``ota1_dc`` now ramps its sources in 0.2 us and is back on the trapezoidal rule. Its 54 runs of that
+sign-off run, rerun whole with those two changes from the same netlists, all ran through; over the
+50 that had run in both, the gain moved by at most 0.05 dB and the offset by at most 0.07 uV. The
+other transient benches keep their decks, in which they ran through (``integrator_start`` its 5 us
+ramp, which the start-up row is about), but for ``modulator_transfer`` (see "Run time and time step
+with the static clock generator"); they simulate no mismatch, so each run repeats exactly.
 
 Operating point of the model's OTA decks with the drawn bias
 -------------------------------------------------------------
