@@ -454,7 +454,7 @@ at 0.62 V and RSTIB at 0.65 V with AVDD at 1.1 V) and integrator 1's reset switc
 of this bench has fallen there, in the first phase 2 of the ramp, where the clock generator's latches
 resolve slowly at a supply near the devices' thresholds; a mismatch sample only shifts that moment.
 
-We then screened changes on the first microsecond alone, the deck cut to 1 us, over the fixed seeds
+We then screened changes on the start alone, the deck cut to 1.0 or 1.6 us, over the fixed seeds
 of sign-off's samples (1 to 50):
 
 * Gear, as in that run: samples 6, 13, 29 and 41 stopped, the same four as in sign-off;
