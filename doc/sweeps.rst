@@ -9,9 +9,11 @@ configuration ``benches/sweeps.toml``, which includes the sign-off configuration
 drawn leaves, ngspice settings, benches and rows) and adds the crossing corners, four benches and
 their project rows.
 
-The crossings and the reset sweep simulate OTA1 and the network of integrator 1 from their extraction
-(``make extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs
-do, and every other block from its schematic with estimated wire loads. The offset spreads run the
+The crossings and the reset sweep simulate the drawn leaves from their extraction (``make
+extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs do, and
+every other block from its schematic with estimated wire loads. The reset sweep below was run with
+the five leaves drawn today; the crossings stand for the design of commit 30cc649, with the first
+clock generator, and were not run again (see "Crossings of the ranges"). The offset spreads run the
 schematics (``--schematic``): the 500-sample run was made before the extracted leaves were part of
 this configuration, and was not repeated on them. The sign-off run gives 50 samples of the extracted
 leaves. All
@@ -312,17 +314,16 @@ search, with 11 steps, in ``model_sndr`` and ``model_match``. Missed case: sampl
 Reset edge
 ----------
 
-The runs below were made at commit 30cc649, with the clock generator of that time, whose
-synchronizer is the one described in this section. The clock generator has since been made static:
-RSTI is now RST taken by a flip-flop at the CLK rise, and RSTL, which holds D low, rises at a P1 rise
-and falls just after a P2 fall (README, Design notes). ``make reset_sweep`` has not been run on the
-static clock generator, so these tables do not stand for it; the sign-off runs hold the default edge
-at every corner.
+The runs below were made at commit 7bae6f7, with the static clock generator and the five drawn leaves
+(OTA1, integrator 1's network, the bias, the clock generator and the DAC driver) extracted, and
+integrator 2, the comparator and the output inverter from their schematics. An earlier sweep, at
+commit 30cc649 with the first clock generator, is replaced by this one.
 
-RST is retimed inside the IP. The clock generator samples RST while CLK and P2 are both high, from
-the CLK rise until P2 falls, and releases the integrators (RSTI) at that edge. RSTL, which holds D
-low, follows one cycle later, and the comparator makes the first counted decision at the P1 edge of
-that same cycle. The count must therefore start at the fall of RSTL, wherever RST falls.
+RST is retimed inside the IP. A flip-flop of the clock generator takes RST at each CLK rise and
+releases the integrators (RSTI) there. RSTL, which holds D low, is the OR of a latch of RSTI open
+while P1 is high and a flip-flop that takes that latch at each P2 fall, so it falls just after the
+next P2 fall, and the comparator makes the first counted decision at the P1 edge that follows. The
+count must therefore start at the fall of RSTL, wherever RST falls.
 
 ``modulator_dc`` takes the RST edge as the parameter ``rst_edge``, the start of its 2 ns fall in clock
 periods from the start of the run. Its default of 6.75 (inside a phase 2) is the edge of the sign-off
@@ -335,18 +336,18 @@ project rows hold each case: 93 to 99 ones (``reset_count``), no bit between lev
 (``reset_dout_sampled``) and no stay between levels longer than 5 ns, the edge target of the output
 inverter (``reset_dout_edge``).
 
-``make reset_sweep`` ran the 16 edges at tt and the six nearest the window edges at ss_cold and
-ff_cold::
+``make reset_sweep`` runs the 16 edges at tt and the six nearest the CLK rise and the phase edges at
+ss_cold and ff_cold, with these two commands, which were started side by side here rather than one
+after the other::
 
     signoff sim benches/sweeps.toml -j 4 reset_sweep --corner tt --at rst_edge=6.0246,...,7.0246 \
         --out build/sweeps/reset_tt
     signoff sim benches/sweeps.toml -j 4 reset_sweep --corner ss_cold,ff_cold \
         --at rst_edge=6.5041,6.5246,6.9980,7.0020,7.0082,7.0246 --out build/sweeps/reset_corners
 
-OTA1 and the network of integrator 1 were extracted. The place of the RST edge is given as the time
-from the last CLK rise to RST crossing half of AVDD, in a cycle of 488.3 ns whose CLK falls at
-244.1 ns. At tt, P1 is high from about 10 to 249 ns, P2 from 254 ns to 4.6 ns after the next CLK rise.
-"Edges" is the number of CLK rises after the RST edge up to the start of the count.
+The place of the RST edge is given as the time from the last CLK rise to RST crossing half of AVDD,
+in a cycle of 488.3 ns whose CLK falls at 244.1 ns. "Edges" is the number of CLK rises after the RST
+edge up to the start of the count. "Stopped" marks a run that ngspice stopped (see below).
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +370,8 @@ from the last CLK rise to RST crossing half of AVDD, in a cycle of 488.3 ns whos
    * - 6.5041
      - 246.1 ns
      - CLK low, P1 still high
-     - 2, 2, 2
-     - 96, 96, 96
+     - 2, stopped, 2
+     - 96, stopped, 96
    * - 6.5143
      - 251.1 ns
      - the gap
@@ -379,41 +380,51 @@ from the last CLK rise to RST crossing half of AVDD, in a cycle of 488.3 ns whos
    * - 6.5246
      - 256.1 ns
      - start of phase 2
-     - 2, 2, 2
-     - 96, 96, 96
+     - 2, stopped, 2
+     - 96, stopped, 96
    * - 6.75
      - 366.2 ns
      - middle of phase 2 (the sign-off edge)
      - 2
      - 96
-   * - 6.9918 to 6.9980
-     - 484.3 to 487.3 ns
+   * - 6.9918, 6.9959
+     - 484.3, 486.3 ns
      - the last 4 ns before CLK rises
-     - 2 (at 6.9980 also ss_cold and ff_cold: 2, 2)
-     - 96 (96, 96)
-   * - 7.0
-     - 488.3 ns
-     - at the CLK rise
      - 2
+     - 96
+   * - 6.9980
+     - 487.3 ns
+     - 1 ns before CLK rises
+     - 2, stopped, 2
+     - 96, stopped, 96
+   * - 7.0
+     - 488.27 ns
+     - 0.01 ns before CLK rises
+     - 3
      - 96
    * - 7.0020
      - 1.0 ns
-     - CLK and P2 high: the window
-     - 1, 1, 1
+     - just after the CLK rise
+     - 2, 2, 2
      - 96, 96, 96
-   * - 7.0041, 7.0061
-     - 2.0, 3.0 ns
-     - the window
-     - 1
+   * - 7.0041
+     - 2.0 ns
+     - early phase 1
+     - stopped
+     - stopped
+   * - 7.0061
+     - 3.0 ns
+     - early phase 1
+     - 2
      - 96
    * - 7.0082
      - 4.0 ns
-     - the window's end
-     - 2, 1, 2
-     - 96, 96, 96
+     - early phase 1
+     - 2, stopped, 2
+     - 96, stopped, 96
    * - 7.0123
      - 6.0 ns
-     - P2 low, early phase 1
+     - early phase 1
      - 2
      - 96
    * - 7.0246
@@ -422,10 +433,16 @@ from the last CLK rise to RST crossing half of AVDD, in a cycle of 488.3 ns whos
      - 2, 2, 2
      - 96, 96, 96
 
-Every case counts 96 from its first counted decision, the ideal count, at every corner run. No
-counted bit of DOUT lay between 10 and 90 % of DVDD when sampled, and the longest time DOUT spent
-between those levels was its own edge: 0.44 ns at tt, 0.91 ns at ss_cold and 0.27 ns at ff_cold,
-against the 5 ns of the project row. An RST edge up to 3 ns after the CLK rise is taken in that same
-cycle at every corner; at 4 ns it is taken there at ss_cold, where P2 falls later, and one cycle later
-at tt and ff_cold. Either way the count starts at the decision that follows the fall of RSTL, so no
-case was mended or added to the sign-off configuration.
+Every case that ran counts 96 from its first counted decision, the ideal count, at every corner run.
+No counted bit of DOUT lay between 10 and 90 % of DVDD when sampled, and the longest time DOUT spent
+between those levels was its own edge: 0.43 ns at tt, 0.90 ns at ss_cold and 0.26 ns at ff_cold,
+against the 5 ns of the project row. An RST edge 1 ns or more before the CLK rise is taken at that
+rise; one that crosses half of AVDD 0.01 ns before the rise is taken one cycle later (three edges to
+the count). Either way the count starts at the decision that follows the fall of RSTL.
+
+Missed cases, not mended: 5 of the 28 runs stopped with "timestep too small" at node ``vcm``, between
+11.7 and 53.2 us: at tt the edge 7.0041, and at ss_cold the edges 6.5041, 6.5246, 6.9980 and 7.0082.
+They run the deck of ``modulator_dc``, on the trapezoidal rule, which runs through at the sign-off
+edge at every corner. The same stop met the deck of ``modulator_transfer`` at ss_cold and was mended
+there by Gear steps and a 0.2 us ramp (design failure notes); the same change to ``modulator_dc`` is
+open (pending list, reset_sweep_stops).

@@ -134,10 +134,10 @@ extraction only when every block of its bench is drawn, and integrator 2 in that
 `make rules` measures LU.b and the wide-metal spacing rules on the six GDS files: no violation in any.
 
 Four make targets run further cases outside CI. The first three are recorded with their commands in
-`doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`. They were made on earlier
-designs and were not run again on this one: the crossings and the reset sweep at commit 30cc649,
-with the first clock generator (before it was made static) and its schematic, the bias and the DAC
-driver also schematics, and OTA1 and the network extracted as then drawn; the offset sweep on the
+`doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`. The reset sweep was run on
+this design, at commit 7bae6f7 with the five leaves extracted. The others were made on earlier
+designs and were not run again: the crossings at commit 30cc649, with the first clock generator
+(before it was made static) and the bias and the DAC driver as schematics; the offset sweep on the
 schematics of that time; the model runs at commit 995ff73. The pending list carries that as an open
 item.
 
@@ -147,7 +147,7 @@ item.
 | `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.12 ns from the P1 edge to D or DB |
 | `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
 | `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
-| `make reset_sweep`, OTA1 and the network extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the window edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case, DOUT never between levels when sampled |
+| `make reset_sweep`, five leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the CLK rise and the phase edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case that ran, DOUT never between levels when sampled; 5 of the 28 runs stopped with "timestep too small" (listed misses: one at tt, four at ss_cold) |
 | `make model_runs`, model | SNDR against the level of a tone near 1 kHz, -80 to 0 dBFS, at tt and ss_hot | 82.8 and 83.2 dB at -6 dBFS, peak 85.2 and 84.6 dB at -3 dBFS, 78.3 and 78.1 dB at -1 dBFS, 46.6 and 46.4 dB at 0 dBFS where the loop overloads |
 | `make model_runs`, model and OTA1 and the network extracted | ones in 128 cycles from reset at tt, the model at 39 inputs from -0.95 to 0.95 V and the transistors at seven | the model within one count of the ideal loop at all 39 inputs, one under it at -0.9 V and one over it at -0.85, -0.75, -0.5, -0.25 and +0.9 V; the transistors equal to the ideal loop at six of the seven inputs and one under it at -0.9 V (7 against 8), as the model; at +0.9 V the model counts 122 against the transistors' and the ideal loop's 121 |
 
