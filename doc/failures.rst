@@ -499,3 +499,12 @@ with the largest step at 0.02 ns. A starting guess for the nodes of the integrat
 and OTA2's decks with and without the fault at all four corners, each operating point by gmin
 stepping. Without the fault, the transfer tables came out as before within 11 nV and the noise
 spectra within 0.01 %. Both decks now carry that guess.
+
+Time step of the reset sweep with the five drawn leaves
+--------------------------------------------------------
+``make reset_sweep`` at commit 7bae6f7 ran ``modulator_dc``'s deck at 28 RST edges and corners, and 5
+of the runs stopped with "timestep too small" at node ``vcm``, between 11.7 and 53.2 us: one of the
+16 at tt and four of the six at ss_cold, while all six at ff_cold ran through. It is the stop that
+``modulator_transfer``'s deck met at ss_cold, and every run that ran through counted 96. Not mended
+yet: Gear steps and a 0.2 us ramp, which mended ``modulator_transfer``, would move the sign-off runs
+of ``modulator_dc`` too, and need a clean-clone run of their own (pending list).
