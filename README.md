@@ -31,8 +31,8 @@ schematics with estimated wire loads. Sign-off's own table calls every transisto
 schematic", because every bench holds some of those schematic blocks; the Netlist column below says
 which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
 `.ci/run` made in a clean clone of this repository at commit 6ac9a21, with an empty HOME, which ended
-**SIGNOFF PASS**; the commits after it change documents and the generator of the datasheet's table
-only. After a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`, and
+**SIGNOFF PASS**; the commits after it change documents, the pending list and the generator of the
+datasheet's table only. After a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`, and
 `make datasheet_table` turns them into the table of `doc/datasheet.rst`.
 
 "Five leaves extracted" means OTA1, integrator 1's network, the bias, the clock generator and the
