@@ -12,8 +12,7 @@ their project rows.
 The crossings and the reset sweep simulate the drawn leaves from their extraction (``make
 extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs do, and
 every other block from its schematic with estimated wire loads. The reset sweep below was run with
-the five leaves drawn today; the crossings stand for the design of commit 30cc649, with the first
-clock generator, and were not run again (see "Crossings of the ranges"). The offset spreads run the
+the five leaves drawn today, as were the crossings. The offset spreads run the
 schematics (``--schematic``): the 500-sample run was made before the extracted leaves were part of
 this configuration, and was not repeated on them. The sign-off run gives 50 samples of the extracted
 leaves. All
@@ -86,14 +85,18 @@ the fast transistors at the low supply:
     signoff sim benches/sweeps.toml -j 4 ota1_dc integrator1_loop integrator2_loop integrator_start \
         integrator1_settle comparator_decide modulator_dc \
         --corner ss_cold_bcs,ff_hot_3v0_wcs,ff_cold_3v6_wcs,ss_hot_bcs --samples 0 --out build/sweeps/crossings
+    signoff sim benches/sweeps.toml -j 4 comparator_decide --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+        --out build/sweeps/comparator_corners
 
-These notes first gave that command with ``--schematic``, which the Makefile has never carried, and
-the run behind the tables below was not kept, so whether it simulated the extracted leaves cannot be
-read back from it. The tables stand for the design of commit 30cc649, before the bias, the clock
-generator and the DAC driver were redrawn and drawn; the next ``make crossings`` replaces them.
+The tables below come from those two commands at commit 7bae6f7, started side by side here with five
+and three jobs (the job count changes no figure), with the five drawn leaves extracted and the static
+clock generator. The first start of the second command failed at once on every corner ("there is no
+file build/merged/clock_generator.spice", while the file was there); started again alone after the
+first had begun, it ran. An earlier run, at commit 30cc649 with the first clock generator, is replaced
+by this one.
 
-Every row holds at every crossing (``build/sweeps/crossings/spec/table.md`` of that run). The worst
-figure of each row, and where it falls:
+Every row that was measured holds at every crossing. The worst figure of each row, and where it
+falls:
 
 .. list-table::
    :header-rows: 1
@@ -104,63 +107,64 @@ figure of each row, and where it falls:
      - Range over the four
    * - ``ota1_gain`` (``ota1_dc``)
      - at least 60 dB
-     - 79.8 dB at ``ss_hot_bcs``
-     - 79.8 to 89.1 dB
+     - 80.3 dB at ``ss_hot_bcs``
+     - 80.3 to 89.2 dB
    * - ``ota1_gain_span`` (``ota1_dc``)
      - at least 0.69 V
-     - 0.7117 V at ``ss_cold_bcs``
-     - 0.7117 to 0.7131 V
+     - 0.7132 V at ``ss_cold_bcs``
+     - 0.7132 to 0.7144 V
+   * - ``ota1_offset_nominal`` (``ota1_dc``)
+     - at most 50 uV
+     - 5.33 uV at ``ss_cold_bcs``
+     - 0.30 to 5.33 uV
    * - ``integrator1_pm`` (``integrator1_loop``)
      - at least 55 deg
-     - 86.6 deg at ``ff_cold_3v6_wcs``
-     - 86.6 to 90.6 deg
+     - 86.7 deg at ``ff_cold_3v6_wcs``
+     - 86.7 to 90.5 deg
    * - ``integrator2_pm`` (``integrator2_loop``)
      - at least 55 deg
-     - 89.0 deg at ``ff_cold_3v6_wcs``
-     - 89.0 to 91.5 deg
+     - 89.1 deg at ``ff_cold_3v6_wcs``
+     - 89.1 to 91.5 deg
    * - ``cmfb_start`` (``integrator_start``)
      - at most 50 mV
-     - 13.6 mV at ``ff_cold_3v6_wcs``
-     - 9.1 to 13.6 mV
+     - 13.3 mV at ``ff_cold_3v6_wcs``
+     - 9.5 to 13.3 mV
    * - ``integrator1_settle`` (``integrator1_settle``)
      - at most 220 ns
-     - 115.8 ns at ``ss_cold_bcs``
-     - 113.1 to 115.8 ns
+     - 84.4 ns at ``ff_cold_3v6_wcs``
+     - 74.9 to 84.4 ns
    * - ``integrator1_settle_edge`` (``integrator1_settle``)
      - at most 220 ns
-     - 86.6 ns at ``ff_cold_3v6_wcs``
-     - 76.6 to 86.6 ns
+     - 84.6 ns at ``ff_cold_3v6_wcs``
+     - 73.1 to 84.6 ns
    * - ``clock_gap`` (``integrator1_settle``)
      - 3 to 8 ns
-     - 3.46 ns at ``ss_cold_bcs``
-     - 3.46 to 5.32 ns
+     - 4.55 ns at ``ss_cold_bcs``
+     - 4.55 to 5.98 ns
    * - ``ones_count`` (``modulator_dc``)
      - 93 to 99
-     - 97 at ``ss_hot_bcs``
-     - 96 to 97
+     - 96 at every crossing
+     - 96 at all four
    * - ``power`` (``modulator_dc``)
      - at most 2.3 mW
-     - 1.030 mW at ``ff_cold_3v6_wcs``
-     - 0.780 to 1.030 mW
+     - 1.149 mW at ``ff_cold_3v6_wcs``
+     - 0.829 to 1.149 mW
    * - ``comparator_decisions`` (``comparator_decide``)
      - no wrong decision
      - none
      - none
    * - ``comparator_delay`` (``comparator_decide``)
      - at most 20 ns
-     - 2.12 ns at ``ss_hot_bcs``
-     - 0.98 to 2.12 ns
+     - 2.16 ns at ``ss_hot_bcs``; not measured at ``ff_cold_3v6_wcs``
+     - 1.01 to 2.16 ns at the other three
 
-The lowest gain, 79.8 dB, comes with slow transistors and fast passives when hot, 5 dB under the
+The lowest gain, 80.3 dB, comes with slow transistors and fast passives when hot, 4.8 dB under the
 lowest of the four sign-off corners. In the step from the edge of the swing the first kick took X1
-to -1.38 V at ``ff_cold_3v6_wcs``, with each output kept between 0.79 and 2.17 V, and it settled in
-86.6 ns. The count of 97 at ``ss_hot_bcs`` lies within the row's plus or minus 3 of the ideal 96;
-the run does not show which decision differs. Power and ``ones_count`` are printed at every corner
-here, although the specification bounds power at the typical corner only. No block stopped working
-and no row was missed, so no case was added to the sign-off configuration.
+to -1.35 V at ``ff_cold_3v6_wcs``, with each output kept between 0.80 and 2.15 V, and it settled in
+84.6 ns. Every crossing counts the ideal 96 ones.Power and ``ones_count`` are printed at every corner here, although the
+specification bounds power at the typical corner only.
 
-At the four corners of the sign-off configuration, ``make crossings`` also runs ``comparator_decide``
-alone (``--corner tt,ss_hot,ss_cold,ff_cold``, folder ``build/sweeps/comparator_corners``):
+At the four corners of the sign-off configuration, ``comparator_decide`` alone gave:
 
 .. list-table::
    :header-rows: 1
@@ -172,28 +176,31 @@ alone (``--corner tt,ss_hot,ss_cold,ff_cold``, folder ``build/sweeps/comparator_
      - Delay to D, DB
    * - tt
      - 1, 0
-     - 0.99, 1.27 ns
+     - 1.00, 1.26 ns
      - 0, 1
-     - 1.37, 1.03 ns
+     - 1.39, 1.03 ns
    * - ss_hot
      - 1, 0
-     - 1.51, 1.96 ns
+     - 1.54, 1.95 ns
      - 0, 1
-     - 2.12, 1.59 ns
+     - 2.15, 1.58 ns
    * - ss_cold
      - 1, 0
-     - 0.98, 1.30 ns
+     - 1.00, 1.30 ns
      - 0, 1
-     - 1.41, 1.03 ns
+     - 1.43, 1.02 ns
    * - ff_cold
      - 1, 0
-     - 0.71, 0.90 ns
+     - 0.72, 0.90 ns
      - 0, 1
-     - 0.98, 0.74 ns
+     - not found
 
-On 1 mV of either sign the comparator decides right at every corner, with D and DB at half the rail
-at most 2.12 ns after the P1 edge, against the 20 ns of the project row and the 236 ns phase. The
-crossings gave the same: at most 2.12 ns, at ``ss_hot_bcs``.
+On 1 mV of either sign the comparator decides right at every corner and crossing. Missed case, not
+mended: at ff_cold and at ``ff_cold_3v6_wcs``, both at 3.6 V, the measurement found no crossing of
+half the rail by D or DB after the P1 edge of the -1 mV decision, though D and DB ended at the right
+levels, so the delay of that decision is not measured there (pending list, comparator_delay_3v6).
+Elsewhere D and DB reach half the rail at most 2.16 ns after the P1 edge, against the 20 ns of the
+project row and the 236 ns phase.
 
 Offset spreads
 --------------

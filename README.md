@@ -134,17 +134,15 @@ extraction only when every block of its bench is drawn, and integrator 2 in that
 `make rules` measures LU.b and the wide-metal spacing rules on the six GDS files: no violation in any.
 
 Four make targets run further cases outside CI. The first three are recorded with their commands in
-`doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`. The reset sweep was run on
-this design, at commit 7bae6f7 with the five leaves extracted. The others were made on earlier
-designs and were not run again: the crossings at commit 30cc649, with the first clock generator
-(before it was made static) and the bias and the DAC driver as schematics; the offset sweep on the
-schematics of that time; the model runs at commit 995ff73. The pending list carries that as an open
-item.
+`doc/sweeps.rst`, the model runs in `doc/data` and `doc/datasheet.rst`. The crossings and the reset
+sweep were run on this design, at commit 7bae6f7 with the five leaves extracted. The offset sweep
+(on the schematics of an earlier design) and the model runs (at commit 995ff73) were not run again;
+the pending list carries that as an open item.
 
 | Run | Cases | Result |
 |---|---|---|
-| `make crossings`, OTA1 and the network extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met; lowest OTA1 gain 79.8 dB (ss 3.0 V 125 C bcs), slowest settling 115.8 ns (with the settling bench of that time, whose figure held its own input edge), 96 or 97 ones |
-| `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.12 ns from the P1 edge to D or DB |
+| `make crossings`, five leaves extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met where measured; lowest OTA1 gain 80.3 dB (ss 3.0 V 125 C bcs), slowest settling 84.6 ns, 96 ones at each |
+| `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.16 ns from the P1 edge to D or DB; at 3.6 V (ff_cold and ff 3.6 V -40 C wcs) the delay of the -1 mV decision was not found (a listed miss) |
 | `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
 | `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
 | `make reset_sweep`, five leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the CLK rise and the phase edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case that ran, DOUT never between levels when sampled; 5 of the 28 runs stopped with "timestep too small" (listed misses: one at tt, four at ss_cold) |
