@@ -9,14 +9,12 @@ configuration ``benches/sweeps.toml``, which includes the sign-off configuration
 drawn leaves, ngspice settings, benches and rows) and adds the crossing corners, four benches and
 their project rows.
 
-The crossings and the reset sweep simulate the drawn leaves from their extraction (``make
+The crossings and the reset sweep simulate the five drawn leaves from their extraction (``make
 extracted``: Magic's netlist with the fingers of each device joined), as the sign-off runs do, and
-every other block from its schematic with estimated wire loads. The reset sweep below was run with
-the five leaves drawn today, as were the crossings. The offset spreads run the
+every other block from its schematic with estimated wire loads. The offset spreads run the
 schematics (``--schematic``): the 500-sample run was made before the extracted leaves were part of
 this configuration, and was not repeated on them. The sign-off run gives 50 samples of the extracted
-leaves. All
-runs use ngspice with the PDK's models. Each make target runs at most four single-threaded ngspice
+leaves. All runs use ngspice with the PDK's models. Each make target runs at most four single-threaded ngspice
 processes at once (``-j 4``), and each keeps its runs in its own folder under ``build/sweeps``.
 
 Comparator testbench
