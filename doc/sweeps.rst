@@ -197,6 +197,10 @@ On 1 mV of either sign the comparator decides right at every corner and crossing
 mended: at ff_cold and at ``ff_cold_3v6_wcs``, both at 3.6 V, the measurement found no crossing of
 half the rail by D or DB after the P1 edge of the -1 mV decision, though D and DB ended at the right
 levels, so the delay of that decision is not measured there (pending list, comparator_delay_3v6).
+The ff_cold run shows why: the measurement takes the release of RSTL as its first fall through half
+of the final AVDD, and at 3.6 V RSTL, rising with AVDD in the ramp, touches 1.8 V for 0.2 ns at 495
+ns. The decisions are then counted from the first cycle, and the -1 mV decision picked is one that
+leaves D low, so it has no delay. It is a fault of the measurement, not of the comparator.
 Elsewhere D and DB reach half the rail at most 2.16 ns after the P1 edge, against the 20 ns of the
 project row and the 236 ns phase.
 
