@@ -309,10 +309,17 @@ KICKBACK = 2e-9
 
 
 def released(data, name):
-    time, level = column(data, "time"), float(np.max(column(data, "v(avdd)"))) / 2
+    """The first fall of a reset through half of AVDD once AVDD is up. A reset that rises with AVDD in
+    the ramp can touch half of the final AVDD and dip back (at 3.6 V, 0.2 ns at 1.8 V), which is not
+    its release, so falls before AVDD reaches 99 % of its final level do not count."""
+    time, avdd = column(data, "time"), column(data, "v(avdd)")
+    top = float(np.max(avdd))
+    up = time[np.argmax(avdd >= 0.99 * top)]
+    level = top / 2
     falls = measure.crossings(time, column(data, name), level, -1)
+    falls = falls[falls > up]
     if not falls.size:
-        raise MeasureError(f"{name} never falls")
+        raise MeasureError(f"{name} never falls once AVDD is up")
     return float(falls[0]), level
 
 

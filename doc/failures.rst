@@ -508,3 +508,15 @@ of the runs stopped with "timestep too small" at node ``vcm``, between 11.7 and 
 ``modulator_transfer``'s deck met at ss_cold, and every run that ran through counted 96. Not mended
 yet: Gear steps and a 0.2 us ramp, which mended ``modulator_transfer``, would move the sign-off runs
 of ``modulator_dc`` too, and need a clean-clone run of their own (pending list).
+
+Release of the retimed reset in the supply ramp
+------------------------------------------------
+``make crossings`` at commit 7bae6f7 found no delay for the -1 mV decision of ``comparator_decide`` at
+ff_cold and ``ff_cold_3v6_wcs``, both at 3.6 V, though every decision was right. The measurement took
+the release of RSTL as its first fall through half of the final AVDD; at 3.6 V, RSTL rises with
+AVDD in the ramp and touched 1.8 V for 0.2 ns at 495 ns, so the decisions were counted from the
+first cycle, and the -1 mV decision picked was one that left D low. The release is now the first
+fall once AVDD has reached 99 % of its final level, with unit tests of a dip in the ramp and of a
+reset that falls only there. Read again with it, the two 3.6 V runs give 0.99 ns, and the comparator
+offset searches of the clean-clone run (the model's characterisation, which shares the measurement)
+give the same offset and hysteresis at all four corners as before.

@@ -153,8 +153,8 @@ falls:
      - none
    * - ``comparator_delay`` (``comparator_decide``)
      - at most 20 ns
-     - 2.16 ns at ``ss_hot_bcs``; not measured at ``ff_cold_3v6_wcs``
-     - 1.01 to 2.16 ns at the other three
+     - 2.16 ns at ``ss_hot_bcs``
+     - 0.99 to 2.16 ns
 
 The lowest gain, 80.3 dB, comes with slow transistors and fast passives when hot, 4.8 dB under the
 lowest of the four sign-off corners. In the step from the edge of the swing the first kick took X1
@@ -191,18 +191,16 @@ At the four corners of the sign-off configuration, ``comparator_decide`` alone g
      - 1, 0
      - 0.72, 0.90 ns
      - 0, 1
-     - not found
+     - 0.99, 0.74 ns
 
-On 1 mV of either sign the comparator decides right at every corner and crossing. Missed case, not
-mended: at ff_cold and at ``ff_cold_3v6_wcs``, both at 3.6 V, the measurement found no crossing of
-half the rail by D or DB after the P1 edge of the -1 mV decision, though D and DB ended at the right
-levels, so the delay of that decision is not measured there (pending list, comparator_delay_3v6).
-The ff_cold run shows why: the measurement takes the release of RSTL as its first fall through half
-of the final AVDD, and at 3.6 V RSTL, rising with AVDD in the ramp, touches 1.8 V for 0.2 ns at 495
-ns. The decisions are then counted from the first cycle, and the -1 mV decision picked is one that
-leaves D low, so it has no delay. It is a fault of the measurement, not of the comparator.
-Elsewhere D and DB reach half the rail at most 2.16 ns after the P1 edge, against the 20 ns of the
-project row and the 236 ns phase.
+On 1 mV of either sign the comparator decides right at every corner and crossing, with D and DB at
+half the rail at most 2.16 ns after the P1 edge, against the 20 ns of the project row and the 236 ns
+phase. As first run, the measurement found no delay for the -1 mV decision at ff_cold and at
+``ff_cold_3v6_wcs``, both at 3.6 V: it took the release of RSTL as its first fall through half of the
+final AVDD, and at 3.6 V RSTL, rising with AVDD in the ramp, touches 1.8 V for 0.2 ns at 495 ns, so
+the decisions were counted from the first cycle. The measurement now takes the first fall once AVDD
+is up, and the 3.6 V figures above are those of the same two runs read again with it (``post.py
+comparator_decide`` in each run folder); the other six did not change.
 
 Offset spreads
 --------------

@@ -161,6 +161,34 @@ def test_comparator_decide_counts_wrong_decisions(tmp_path, decided):
     assert math.isnan(figures["delay_ns"])
 
 
+def reset_in_a_ramp(folder, vdd=3.6, fall_after_ramp=True):
+    """A table of AVDD ramping to vdd over the first period and RSTL following it, with a 0.2 ns dip
+    through half of vdd in the ramp, as the 3.6 V runs show, and RSTL falling 3 ns after 5 periods
+    (or, without fall_after_ramp, never falling once AVDD is up)."""
+    dip = 0.55 * PERIOD
+    time = np.sort(np.concatenate([np.linspace(0, 6 * PERIOD, 6001), dip + np.array([0.0, 0.1e-9, 0.2e-9])]))
+    avdd = vdd * np.clip(time / PERIOD, 0, 1)
+    rstl = avdd - (ramp_to(time, 5 * PERIOD + 3e-9, vdd) if fall_after_ramp else 0)
+    rstl = np.where((time > dip) & (time < dip + 0.2e-9), 0.3 * vdd, rstl)
+    write_table(folder / "reset.txt", {"time": time, "v(avdd)": avdd, "v(rstl)": rstl})
+    return measure.read_table(folder / "reset.txt")
+
+
+def test_release_is_the_fall_after_the_ramp_not_a_dip_in_it(tmp_path):
+    sys.path.insert(0, str(BENCHES))
+    import post
+    release, level = post.released(reset_in_a_ramp(tmp_path), "v(rstl)")
+    assert level == pytest.approx(1.8)
+    assert release == pytest.approx(5 * PERIOD + 3.5e-9, abs=0.05e-9)
+
+
+def test_release_fails_when_the_reset_falls_only_in_the_ramp(tmp_path):
+    sys.path.insert(0, str(BENCHES))
+    import post
+    with pytest.raises(MeasureError):
+        post.released(reset_in_a_ramp(tmp_path, fall_after_ramp=False), "v(rstl)")
+
+
 def test_comparator_decide_fails_on_a_missing_table(tmp_path):
     code, figures = run_post(tmp_path, "comparator_decide")
     assert code != 0 and not figures

@@ -142,7 +142,7 @@ the pending list carries that as an open item.
 | Run | Cases | Result |
 |---|---|---|
 | `make crossings`, five leaves extracted | the shortest bench of each block at ss 3.0 V -40 C bcs, ff 3.0 V 125 C wcs, ff 3.6 V -40 C wcs and ss 3.0 V 125 C bcs | every row met where measured; lowest OTA1 gain 80.3 dB (ss 3.0 V 125 C bcs), slowest settling 84.6 ns, 96 ones at each |
-| `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.16 ns from the P1 edge to D or DB; at 3.6 V (ff_cold and ff 3.6 V -40 C wcs) the delay of the -1 mV decision was not found (a listed miss) |
+| `make crossings`, comparator | `comparator_decide`, 1 mV of each sign at the X2 common mode, at the crossings and the four sign-off corners | every decision right, at most 2.16 ns from the P1 edge to D or DB (the two 3.6 V cases read again with the mended measurement, see `doc/sweeps.rst`) |
 | `make offset_sweep`, schematic | OTA1's offset in the running integrator, 500 samples at tt | sigma 0.668 mV, mean -0.029 mV, worst -2.16 mV |
 | `make offset_sweep`, schematic | the comparator's offset, 200 samples at tt | sample 77 stopped (timestep too small, a listed miss); the other 199: sigma 8.73 mV, mean -0.05 mV, worst -25.1 mV |
 | `make reset_sweep`, five leaves extracted | the RST edge at 16 places through phase 1, the gap and phase 2 at tt, and the six nearest the CLK rise and the phase edges at ss_cold and ff_cold | 96 ones from the first counted decision in every case that ran, DOUT never between levels when sampled; 5 of the 28 runs stopped with "timestep too small" (listed misses: one at tt, four at ss_cold) |
