@@ -357,17 +357,14 @@ def spread(values):
 
 # RESET AND OUTPUT LEVELS
 
-def retimed_cycles(time, clock, retimed, clock_level, cycles):
-    """Start and end of each counted cycle when the count begins at the decision that follows the fall of
-    the retimed reset. That reset falls just after a rising clock edge, and the comparator decides at the
-    same edge, so the first counted cycle starts at the last rising edge before the fall."""
-    released = crossings(time, retimed, clock_level, -1)
-    if not released.size:
-        raise MeasureError("the retimed reset never falls")
+def retimed_cycles(time, clock, release, clock_level, cycles):
+    """Start and end of each counted cycle when the count begins at the decision that follows release,
+    the fall of the retimed reset. That reset falls just after a rising clock edge, and the comparator
+    decides at the same edge, so the first counted cycle starts at the last rising edge before the fall."""
     rises = crossings(time, clock, clock_level, +1)
-    before = rises[rises <= released[0]]
-    if not before.size or released[0] - before[-1] > (rises[1] - rises[0]) / 2:
-        raise MeasureError(f"the retimed reset falls at {released[0]:.4g} s, outside the first half of a clock cycle")
+    before = rises[rises <= release]
+    if not before.size or release - before[-1] > (rises[1] - rises[0]) / 2:
+        raise MeasureError(f"the retimed reset falls at {release:.4g} s, outside the first half of a clock cycle")
     rises = rises[rises >= before[-1]]
     if rises.size < cycles + 1:
         raise MeasureError(f"the run holds {max(rises.size - 1, 0)} counted cycles, not {cycles}")

@@ -389,7 +389,8 @@ def reset_sweep():
     data = table("modulator_dc")
     time, clock, dout = column(data, "time"), column(data, "v(clk)"), column(data, "v(dout)")
     level, vddd = float(np.max(clock)) / 2, float(np.max(column(data, "v(dvdd)")))
-    starts, ends = measure.retimed_cycles(time, clock, column(data, "v(xdut.rstl)"), level, CYCLES)
+    release, _ = released(data, "v(xdut.rstl)")
+    starts, ends = measure.retimed_cycles(time, clock, release, level, CYCLES)
     bits = measure.levels_at_falls(time, clock, dout, level, starts, ends)
     reset = measure.crossings(time, column(data, "v(rst)"), level, -1)
     if not reset.size:

@@ -519,4 +519,6 @@ first cycle, and the -1 mV decision picked was one that left D low. The release 
 fall once AVDD has reached 99 % of its final level, with unit tests of a dip in the ramp and of a
 reset that falls only there. Read again with it, the two 3.6 V runs give 0.99 ns, and the comparator
 offset searches of the clean-clone run (the model's characterisation, which shares the measurement)
-give the same offset and hysteresis at all four corners as before.
+give the same offset and hysteresis at all four corners as before. The reset sweep's count took the
+first fall of RSTL by a copy of the same rule; it now takes the release from the same helper, and its
+23 tables of commit 7bae6f7 read again give the same figures.

@@ -86,21 +86,19 @@ def test_trip_point_fails_when_it_is_not_bracketed(inputs, states):
 def test_retimed_cycles_start_at_the_edge_before_the_fall():
     time = np.arange(0, 14 * PERIOD, 1e-9)
     clock = np.where(time % PERIOD < PERIOD / 2, 3.3, 0.0)
-    retimed = 3.3 - ramp_to(time, 5 * PERIOD + 3e-9, 3.3)
-    starts, ends = measure.retimed_cycles(time, clock, retimed, 1.65, 8)
+    starts, ends = measure.retimed_cycles(time, clock, 5 * PERIOD + 3.5e-9, 1.65, 8)
     assert starts[0] == pytest.approx(5 * PERIOD, abs=1e-9)
     assert ends[-1] == pytest.approx(13 * PERIOD, abs=1e-9)
     with pytest.raises(MeasureError):
-        measure.retimed_cycles(time, clock, retimed, 1.65, 9)
+        measure.retimed_cycles(time, clock, 5 * PERIOD + 3.5e-9, 1.65, 9)
 
 
-@pytest.mark.parametrize("fall", [None, 5.6])
-def test_retimed_cycles_refuse_a_missing_or_late_fall(fall):
+@pytest.mark.parametrize("fall", [-0.5, 5.6])
+def test_retimed_cycles_refuse_a_release_before_the_clock_or_late_in_a_cycle(fall):
     time = np.arange(0, 14 * PERIOD, 1e-9)
     clock = np.where(time % PERIOD < PERIOD / 2, 3.3, 0.0)
-    retimed = np.full_like(time, 3.3) if fall is None else 3.3 - ramp_to(time, fall * PERIOD, 3.3)
     with pytest.raises(MeasureError):
-        measure.retimed_cycles(time, clock, retimed, 1.65, 4)
+        measure.retimed_cycles(time, clock, fall * PERIOD, 1.65, 4)
 
 
 @pytest.mark.parametrize("first, second", [(2e-9, 6e-9), (6e-9, 2e-9)])
