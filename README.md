@@ -31,8 +31,11 @@ schematics with estimated wire loads. Sign-off's own table calls every transisto
 schematic", because every bench holds some of those schematic blocks; the Netlist column below says
 which blocks were extracted. All figures come from the `signoff run signoff/modulator.toml` that
 `.ci/run` made in a clean clone of this repository at commit 6ac9a21, with an empty HOME, which ended
-**SIGNOFF PASS**; the commits after it change documents, the pending list and the generator of the
-datasheet's table only. After a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`, and
+**SIGNOFF PASS**. The commits after it change documents, the pending list, the generator of the
+datasheet's table and one measurement: the release of the retimed reset is now its first fall once
+AVDD is up (design failure notes). That measurement also reads the comparator offset search of the
+model's characterisation, whose tables from that run, read again with it, give the same offset and
+hysteresis at every corner; no clean-clone run was made after it. After a run, the values of every corner are in `build/signoff/modulator/spec/values.csv`, and
 `make datasheet_table` turns them into the table of `doc/datasheet.rst`.
 
 "Five leaves extracted" means OTA1, integrator 1's network, the bias, the clock generator and the
